@@ -98,12 +98,40 @@ def run_sine(setting):
     print(f"sum_err = {sum_error}")
 
 
+def run_mode_change(setting):
+    """FAST and CLK change together in mid-frame, fast to low power and back."""
+    vdd, frames = setting["vdd"], 9
+    fast_cycle, slow_cycle = macro.period(1), macro.period(0)
+    first = macro.FIRST_C0_EDGE
+    # cycle k lasts periods[k]; frames 0-2 fast, the switch in c5 of frame 2, back in c5 of frame 5
+    down, up = first + 25, first + 55
+    periods = [fast_cycle] * down + [slow_cycle] * (up - down) + [fast_cycle] * (first + 10 * frames + 2 - up)
+    clock, stop = macro.clock_edges(periods, vdd)
+    switch_down = sum(periods[:down]) - fast_cycle / 4
+    switch_up = sum(periods[:up]) - slow_cycle / 4
+    mode = [(0.0, vdd), (switch_down, vdd), (switch_down + macro.EDGE, 0.0), (switch_up, 0.0), (switch_up + macro.EDGE, vdd)]
+    vd = conv_inputs()[7]
+    folder = Path(setting["folder"]) / "mode"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = macro.deck(folder, vdd, 1, [vd] * frames, [0], frames, setting["header"], setting["netlist"],
+                      clock=clock, mode=mode, stop=stop)
+    record = macro.run(folder, text, "mode", minutes=30)
+    edges, codes = codes_at_eoc(record, vdd, fast_cycle)
+    starts = [sum(periods[:first + 10 * frame + 9]) for frame in range(frames)]
+    marked = [min(range(frames), key=lambda frame: abs(starts[frame] - edge)) for edge in edges]
+    for frame, code in zip(marked, codes):
+        print(f"EOC of frame {frame}: code {code}, ideal {ideal_code(vd)}", file=sys.stderr)
+    print(f"eoc_count = {len(codes)}")
+    print(f"eoc_frames = {sum(1 << frame for frame in marked)}")
+    print(f"max_code_err = {max(abs(code - ideal_code(vd)) for code in codes) if codes else 999}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hawca.bench")
-    parser.add_argument("bench", choices=["conv", "sine", "trim"])
+    parser.add_argument("bench", choices=["conv", "sine", "trim", "mode"])
     args = parser.parse_args(argv)
     setting = macro.environment()
-    {"conv": run_conv, "sine": run_sine, "trim": run_trim}[args.bench](setting)
+    {"conv": run_conv, "sine": run_sine, "trim": run_trim, "mode": run_mode_change}[args.bench](setting)
 
 
 if __name__ == "__main__":

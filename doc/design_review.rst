@@ -1,0 +1,152 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review of the HAWCA plan and its coverage
+.. ---------------------------------------------------------------------------
+
+==================
+HAWCA Design Review
+==================
+
+1. Plan Review
+==============
+
+The plan was reviewed before any circuit existed. Each finding below was
+worked through a concrete case, and the plan was changed where the case held.
+The table lists the failing case, its severity, the change made (or the reason
+for none) and the test or run that covers it now. Where the covering part does
+not exist yet, the table says so, and the part is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 10/20 um transmission gate at mid-rail is several kilohms at 1.08 V
+       and -40 C, so switches that pass mid-rail signals break the loop and
+       the sampling at slow_cold.
+     - serious
+     - Top plates sit at VCMI (about 0.3 V) behind NMOS switches with a PMOS
+       input OTA. C2 is split so that D = 0 uses VREFP and VREFN and no switch
+       passes VCM. The input, output and flip switches get a bootstrapped NMOS
+       gate (``bootswitch``). C1 of pair B stays on the output.
+     - ``tgate_r`` and ``bootswitch_r`` block benches; ``conv`` and
+       ``settle`` at slow_cold in CI. The crossings run outside CI is not
+       made yet.
+   * - 2
+     - FAST and CLK change together in mid-frame. The frame finishes at one
+       eighth of the OTA current and still raises EOC.
+     - serious
+     - The bias follows the synchronised FAST at once, and EOC is suppressed
+       for the frame in flight and the next one.
+     - Sequencer RTL. The transistor run of a mid-frame mode change (make
+       target ``mode-change``) and the logic bench are not made yet.
+   * - 3
+     - The OTA output was reset at the start of ph2 while the StrongARMs were
+       still integrating it, moving their threshold by up to 125 mV.
+     - serious
+     - No output reset. The amplifying pair holds its residue through ph2 and
+       the comparators strobe on the held value.
+     - ``conv`` at every corner.
+   * - 4
+     - The unity hold has twice the feedback factor of gain 2, and c8 had no
+       sampling load, so the margin measured in gain 2 overstates the worst
+       state.
+     - serious
+     - The other pair samples the output in every amplification. ``loop``
+       reports the worst of the unity hold and gain 2, and ``settle`` steps
+       the unity hold too.
+     - ``settle`` (unity-hold step); ``loop`` is not made yet.
+   * - 5
+     - With inputs on code centres r6 sits on a threshold, so a converter
+       that loses its last decisions still passes within 1 code.
+     - serious
+     - Inputs moved to c + 0.3 LSB, and ``sum_err`` is held to 1 by project
+       rows. Note that at these inputs every r7 is +0.15 V, so B8 = +1 and D7
+       is -1 or 0, and zeroing both moves S by exactly 1. The known-answer
+       case with D7 and B8 zeroed therefore passes the sum check, and it is
+       kept as a listed miss.
+     - Rows ``conv_sum`` and ``sine_sum``; ``tests/test_measure.py``
+       (listed miss).
+   * - 6
+     - The settling load is about 3.1 pF per side at slow, and the bias loses
+       about 9 % of gm at 85 C, so a design for 2.5 pF errs by 3.8 mV.
+     - serious
+     - gm budget of 1.1 mS per side into 3.1 pF, with the power budget raised
+       to match.
+     - ``settle`` at slow; ``power``.
+   * - 7
+     - Trim units driven by the DAC also scale the reference term.
+     - serious
+     - Selected trim units sample and flip with the pair and rest on VREFN on
+       both sides in gain 2, so they add no differential reference charge.
+     - ``conv`` at codes 1 and 254 at every corner.
+   * - 8
+     - About 395 CPU minutes of benches with 5.4 minutes for each trim
+       search.
+     - serious
+     - Trim at codes 0 and 15 with interpolation and a confirming run, both
+       pairs in one transient. Step limit follows the clock.
+     - CI time recorded in the closing note of each change.
+   * - 9
+     - The start-up bench judged the bias against its own reference run.
+     - minor
+     - Compare with the designed current typed into the deck, and add a case
+       forced to zero current.
+     - ``startup``.
+   * - 10
+     - DOUT = floor((S + 256)/2) put every transition 1/4 LSB low.
+     - minor
+     - B8 is the sign of r7, S is odd and DOUT = (S + 255)/2.
+     - ``conv``; ``tests/test_measure.py``.
+   * - 11
+     - Decisions registered on the CLK edge race ph1, and XSPICE bridges add
+       1 ns by default.
+     - minor
+     - Decisions reach the DAC through latches transparent in ph2; bridge
+       delays are set to the kit cells' own.
+     - ``settle`` and ``conv``.
+
+2. Second Review
+================
+
+A second reading of the plan gave four more cases. Each is listed with its
+state in the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - State
+   * - 1
+     - In ph2 of the unity hold the sampling pair has opened, the load falls
+       to about 0.43 pF and crossover rises several times, so a margin
+       measured only with the sampling load overstates the real one.
+     - ``loop`` includes the ph2 states of the unity hold and gain 2 in its
+       minimum, for both loops.
+     - Not built yet: ``loop`` is pending. The OTA's own ``ota_ac`` bench
+       measures both states.
+   * - 2
+     - A single decision latch, transparent in ph2, changes the DAC of the
+       pair that is still holding its residue.
+     - Each pair has its own decision latch, transparent only in the ph2
+       before that pair amplifies and holding through its amplification.
+     - Fixed in ``decode``.
+   * - 3
+     - A full-scale reversal between frames drives the flipped top plate
+       below ground and the off NMOS switches leak the sample.
+     - Bring the output to zero in c0, and add a unity hold from -0.5 V to
+       +0.5 V checked against the ideal value.
+     - Still open and listed.
+   * - 4
+     - Roles change at the same clock edge as the phases, in no defined
+       order.
+     - The sequencer issues the next roles on CLK fall, and decode latches
+       them only in the gap after CLK rises, with both phases low.
+     - Fixed in the sequencer and ``decode``.

@@ -1,0 +1,66 @@
+* ---------------------------------------------------------------------------
+* bias.spice : constant-gm bias, mode legs and reference levels
+* ---------------------------------------------------------------------------
+.subckt bias fast fast_b vcmi vocm vbp vbpc vbnc vbn vdd vss
+
+* ---------------------------------------------------------------------------
+* Constant-gm core
+* ---------------------------------------------------------------------------
+* 8 uA a branch, NMOS ratio 4 in moderate inversion
+xmc1  vn   vn   vss  vss  sg13_lv_nmos w=16u l=1u ng=16 as=3.34p  ad=3.04p  ps=24.68u pd=22.08u
+xmc2  vpc  vn   rs   vss  sg13_lv_nmos w=64u l=1u ng=64 as=12.46p ad=12.16p ps=90.92u pd=88.32u
+xmc3  vn   vpc  vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
+xmc4  vpc  vpc  vdd  vdd  sg13_lv_pmos w=8u  l=1u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
+xrc   rs   vss  vss  rppd w=1u l=30u b=0
+
+* start-up, released once the core conducts
+xms1  st   vss  vdd  vdd  sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xms2  st   vn   vss  vss  sg13_lv_nmos w=1u    l=1u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xms3  vpc  st   vn   vss  sg13_lv_nmos w=1u    l=0.5u ng=1 as=0.34p ad=0.34p  ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------------------
+* Mode legs
+* ---------------------------------------------------------------------------
+* one unit always on and seven units gated by fast
+xml1  vbp  vn   vss  vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xml7  vbp  vng  vss  vss  sg13_lv_nmos w=7u l=1u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u
+xmgn  vn   fast   vng vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgp  vn   fast_b vng vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgo  vng  fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---------------------------------------------------------------------------
+* OTA bias lines, all ratioed to the vbp diode
+* ---------------------------------------------------------------------------
+* vbp diode at the density of the OTA sources, about 5 uA in fast mode
+xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* vbn from a cascoded replica of one OTA sink branch
+xmp1  vbn  vbp  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+xmn1  vbn  vbnc rf   vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* 1.2 um would match the OTA sink density; widened to 1.8 um to cancel the narrow-channel
+* shift against the 5 um fingers of the sinks
+xmn2  rf   vbn  vss  vss  sg13_lv_nmos w=1.8u l=0.5u  ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+
+* vbnc from a replica of the OTA booster, which holds the replica sink at the
+* folding-node voltage
+xmn3  vbnc rf   vss  vss  sg13_lv_nmos w=20u  l=0.3u  ng=4 as=5.3p   ad=3.8p   ps=32.12u pd=21.52u
+xmp2  vbnc vbp  vdd  vdd  sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+
+* vbpc, stacked so that the sources keep about 0.2 V
+xmn5  vbpc vbn  vss  vss  sg13_lv_nmos w=1.8u l=0.5u  ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmp3  vbpc vbpc px   vdd  sg13_lv_pmos w=1.6u l=0.2u  ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmp4  px   vbpc vdd  vdd  sg13_lv_pmos w=1.6u l=1u    ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+
+* ---------------------------------------------------------------------------
+* Reference levels
+* ---------------------------------------------------------------------------
+* VDD/4 and VDD/2 from one rppd string, 2.4 uA at 1.2 V
+xrd1  vdd  vocm vss  rppd w=0.5u l=480u b=0
+xrd2  vocm vcmi vss  rppd w=0.5u l=240u b=0
+xrd3  vcmi vmid vss  rppd w=0.5u l=120u b=0
+xrd4  vmid vss  vss  rppd w=0.5u l=120u b=0
+
+* vcmi feeds the top-plate switches, so it is held by a large MIM capacitor
+xcd1  vcmi vss  cap_cmim w=50u l=50u
+xcd2  vocm vss  cap_cmim w=20u l=20u
+.ends
