@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-JOBS    ?= $(shell nproc)
+# conv and sine run two transients side by side, so signoff gets half the cores
+JOBS    ?= $(shell expr $$(nproc) / 2)
 
-.PHONY: all setup build test unit signoff demo clean
+.PHONY: all setup build test unit signoff demo mode-change clean
 
 all: build
 
@@ -41,6 +42,12 @@ test: build unit signoff
 # ---------------------------------------------------------------------------
 demo: build
 	$(SIGNOFF) sim signoff/hawca.toml conv --corner typ --at fast=1
+
+# ---------------------------------------------------------------------------
+# mid-frame mode change at typical, recorded in doc/design_review.rst
+# ---------------------------------------------------------------------------
+mode-change: build
+	$(SIGNOFF) sim benches/mode_change.toml mode --corner typ --out build/signoff/mode-change
 
 clean:
 	rm -rf build

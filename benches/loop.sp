@@ -6,8 +6,11 @@ loop : differential and CM loop gain of the core with its real loads
 
 .param fast=1
 
-* injection weights, changed between the four runs
+* injection weights, changed between the four runs of a state
 .param vinj=1 iinj=0 polarity=-1
+
+* loop state, changed between the four states
+.param gain=0 ph=1
 
 * The bootswitch holds its gate on a capacitor with no DC path, so the gates
 * it drives are bench sources here. After charge sharing it boosts by about
@@ -152,99 +155,108 @@ vfb   fast_b 0 {(1-fast)*vdd}
 * ---------------------------------------------------------------------------
 * States: A in the unity hold, B in gain 2 (D = 0), each in ph1 and ph2
 * ---------------------------------------------------------------------------
-xu1   ap_u1 an_u1 bp_u1 bn_u1 fast fast_b vdd vss loop_state amp_a=1 gain=0 ph=1
-xu2   ap_u2 an_u2 bp_u2 bn_u2 fast fast_b vdd vss loop_state amp_a=1 gain=0 ph=2
-xg1   ap_g1 an_g1 bp_g1 bn_g1 fast fast_b vdd vss loop_state amp_a=0 gain=1 ph=1
-xg2   ap_g2 an_g2 bp_g2 bn_g2 fast fast_b vdd vss loop_state amp_a=0 gain=1 ph=2
+* The four states are run one at a time, each with its own operating point.
+* Solved as one circuit, they share one gmin and source stepping schedule,
+* which fails at typical in low-power mode and at the slow corners.
+xcore ap an bp bn fast fast_b vdd vss loop_state amp_a={1-gain} gain={gain} ph={ph}
 
-* Tian injection at each cut, polarity -1 for the differential loop and +1 for CM
-vtp_u1 bp_u1 ap_u1 dc 0 ac {vinj}
-vtn_u1 bn_u1 an_u1 dc 0 ac {vinj*polarity}
-itp_u1 0 bp_u1 dc 0 ac {iinj}
-itn_u1 0 bn_u1 dc 0 ac {iinj*polarity}
-vtp_u2 bp_u2 ap_u2 dc 0 ac {vinj}
-vtn_u2 bn_u2 an_u2 dc 0 ac {vinj*polarity}
-itp_u2 0 bp_u2 dc 0 ac {iinj}
-itn_u2 0 bn_u2 dc 0 ac {iinj*polarity}
-vtp_g1 bp_g1 ap_g1 dc 0 ac {vinj}
-vtn_g1 bn_g1 an_g1 dc 0 ac {vinj*polarity}
-itp_g1 0 bp_g1 dc 0 ac {iinj}
-itn_g1 0 bn_g1 dc 0 ac {iinj*polarity}
-vtp_g2 bp_g2 ap_g2 dc 0 ac {vinj}
-vtn_g2 bn_g2 an_g2 dc 0 ac {vinj*polarity}
-itp_g2 0 bp_g2 dc 0 ac {iinj}
-itn_g2 0 bn_g2 dc 0 ac {iinj*polarity}
+* Tian injection at the cut, polarity -1 for the differential loop and +1 for CM
+vtp   bp  ap  dc 0 ac {vinj}
+vtn   bn  an  dc 0 ac {vinj*polarity}
+itp   0   bp  dc 0 ac {iinj}
+itn   0   bn  dc 0 ac {iinj*polarity}
 
 * Latches start decided, to avoid a metastable guess that fails the operating
 * point. In ph1 the comparators are precharged and hold, in ph2 comp_hi reads
 * low and comp_lo high on a zero output.
-.nodeset v(xu1.xchi.xa)=1.2 v(xu1.xchi.xb)=1.2 v(xu1.xchi.na)=0 v(xu1.xchi.nb)=0 v(xu1.ch)=0 v(xu1.ch_b)=1.2
-.nodeset v(xu1.xclo.xa)=1.2 v(xu1.xclo.xb)=1.2 v(xu1.xclo.na)=0 v(xu1.xclo.nb)=0 v(xu1.cl)=1.2 v(xu1.cl_b)=0
-.nodeset v(xu2.xchi.xa)=1.2 v(xu2.xchi.xb)=0 v(xu2.xchi.na)=0 v(xu2.xchi.nb)=1.2 v(xu2.ch)=0 v(xu2.ch_b)=1.2
-.nodeset v(xu2.xclo.xa)=0 v(xu2.xclo.xb)=1.2 v(xu2.xclo.na)=1.2 v(xu2.xclo.nb)=0 v(xu2.cl)=1.2 v(xu2.cl_b)=0
-.nodeset v(xg1.xchi.xa)=1.2 v(xg1.xchi.xb)=1.2 v(xg1.xchi.na)=0 v(xg1.xchi.nb)=0 v(xg1.ch)=0 v(xg1.ch_b)=1.2
-.nodeset v(xg1.xclo.xa)=1.2 v(xg1.xclo.xb)=1.2 v(xg1.xclo.na)=0 v(xg1.xclo.nb)=0 v(xg1.cl)=1.2 v(xg1.cl_b)=0
-.nodeset v(xg2.xchi.xa)=1.2 v(xg2.xchi.xb)=0 v(xg2.xchi.na)=0 v(xg2.xchi.nb)=1.2 v(xg2.ch)=0 v(xg2.ch_b)=1.2
-.nodeset v(xg2.xclo.xa)=0 v(xg2.xclo.xb)=1.2 v(xg2.xclo.na)=1.2 v(xg2.xclo.nb)=0 v(xg2.cl)=1.2 v(xg2.cl_b)=0
+.nodeset v(xcore.xchi.xa)=1.2 v(xcore.xchi.xb)={1.2*(2-ph)} v(xcore.xchi.na)=0 v(xcore.xchi.nb)={1.2*(ph-1)}
+.nodeset v(xcore.ch)=0 v(xcore.ch_b)=1.2
+.nodeset v(xcore.xclo.xa)={1.2*(2-ph)} v(xcore.xclo.xb)=1.2 v(xcore.xclo.na)={1.2*(ph-1)} v(xcore.xclo.nb)=0
+.nodeset v(xcore.cl)=1.2 v(xcore.cl_b)=0
 
 .control
-* operating point check
-op
-foreach st u1 u2 g1 g2
-  let vo = (v(bp_$st) + v(bn_$st))/2
-  let vd = v(bp_$st) - v(bn_$st)
-  echo "op $st : out_cm $&vo out_dm $&vd"
-end
+* The transient fallback of the operating point is turned off, because the
+* 1e12 H inductors freeze the servo currents during it. It ends on a wrong
+* point or in nan, and a failed operating point must fail the run instead.
+optran 1 1 1 0 0 0
 
-* differential and CM, each as a voltage run and a current run (plots ac1 to ac4)
-foreach mode -1 1
-  alterparam polarity=$mode
-  alterparam vinj=1
-  alterparam iinj=0
-  reset
-  ac dec 40 10k 20g
-  alterparam vinj=0
-  alterparam iinj=1
-  reset
-  ac dec 40 10k 20g
-end
+set pm_deg = 180
+set cm_pm_deg = 180
+set ugf_worst = 0
 
-* return ratio at the cut, T = -v1 (v1 + i2) / (v1^2 + i1 v2), currents towards the load
-let pm_deg = 180
-let cm_pm_deg = 180
-let ugf_worst = 0
-foreach st u1 u2 g1 g2
-  let tdm = -ac1.v(bp_$st)*(ac1.v(bp_$st) - ac2.i(vtp_$st))/(ac1.v(bp_$st)^2 - ac1.i(vtp_$st)*ac2.v(bp_$st))
-  let tcm = -ac3.v(bp_$st)*(ac3.v(bp_$st) - ac4.i(vtp_$st))/(ac3.v(bp_$st)^2 - ac3.i(vtp_$st)*ac4.v(bp_$st))
-  let tdm_mag = mag(tdm)
-  let tcm_mag = mag(tcm)
-  let tdm_ph = cph(tdm)*180/pi
-  let tcm_ph = cph(tcm)*180/pi
-  let tdm_ph = tdm_ph - 360*floor((tdm_ph[0] + 180)/360)
-  let tcm_ph = tcm_ph - 360*floor((tcm_ph[0] + 180)/360)
-  meas ac ugf when tdm_mag=1 fall=1
-  meas ac phd find tdm_ph at=ugf
-  meas ac ugfc when tcm_mag=1 fall=1
-  meas ac phc find tcm_ph at=ugfc
-  let dc_db = db(tdm_mag[0])
-  let cm_dc_db = db(tcm_mag[0])
-  let pmd = 180 + phd
-  let pmc = 180 + phc
-  let ugm = ugf/1e6
-  let ugcm = ugfc/1e6
-  echo "state $st : dm_dc_db $&dc_db dm_ugf_mhz $&ugm cm_dc_db $&cm_dc_db cm_ugf_mhz $&ugcm"
-  echo "pm_$st = $&pmd"
-  echo "cm_$st = $&pmc"
-  if pmd < pm_deg
-    let pm_deg = pmd
-    let ugf_worst = ugm
-  end
-  if pmc < cm_pm_deg
-    let cm_pm_deg = pmc
+foreach g 0 1
+  foreach p 1 2
+    if $g = 0
+      set st = u$p
+    else
+      set st = g$p
+    end
+    alterparam gain=$g
+    alterparam ph=$p
+
+    * operating point check
+    alterparam polarity=-1
+    alterparam vinj=1
+    alterparam iinj=0
+    reset
+    op
+    let vo = (v(bp) + v(bn))/2
+    let vd = v(bp) - v(bn)
+    echo "op $st : out_cm $&vo out_dm $&vd"
+
+    * differential and CM, each as a voltage run and a current run
+    ac dec 40 10k 20g
+    set dm_v = $curplot
+    alterparam vinj=0
+    alterparam iinj=1
+    reset
+    ac dec 40 10k 20g
+    set dm_i = $curplot
+    alterparam polarity=1
+    alterparam vinj=1
+    alterparam iinj=0
+    reset
+    ac dec 40 10k 20g
+    set cm_v = $curplot
+    alterparam vinj=0
+    alterparam iinj=1
+    reset
+    ac dec 40 10k 20g
+    set cm_i = $curplot
+
+    * return ratio at the cut, T = -v1 (v1 + i2) / (v1^2 + i1 v2), currents towards the load
+    let tdm = -{$dm_v}.v(bp)*({$dm_v}.v(bp) - {$dm_i}.i(vtp))/({$dm_v}.v(bp)^2 - {$dm_v}.i(vtp)*{$dm_i}.v(bp))
+    let tcm = -{$cm_v}.v(bp)*({$cm_v}.v(bp) - {$cm_i}.i(vtp))/({$cm_v}.v(bp)^2 - {$cm_v}.i(vtp)*{$cm_i}.v(bp))
+    let tdm_mag = mag(tdm)
+    let tcm_mag = mag(tcm)
+    let tdm_ph = cph(tdm)*180/pi
+    let tcm_ph = cph(tcm)*180/pi
+    let tdm_ph = tdm_ph - 360*floor((tdm_ph[0] + 180)/360)
+    let tcm_ph = tcm_ph - 360*floor((tcm_ph[0] + 180)/360)
+    meas ac ugf when tdm_mag=1 fall=1
+    meas ac phd find tdm_ph at=ugf
+    meas ac ugfc when tcm_mag=1 fall=1
+    meas ac phc find tcm_ph at=ugfc
+    let dc_db = db(tdm_mag[0])
+    let cm_dc_db = db(tcm_mag[0])
+    let pmd = 180 + phd
+    let pmc = 180 + phc
+    let ugm = ugf/1e6
+    let ugcm = ugfc/1e6
+    echo "state $st : dm_dc_db $&dc_db dm_ugf_mhz $&ugm cm_dc_db $&cm_dc_db cm_ugf_mhz $&ugcm"
+    echo "pm_$st = $&pmd"
+    echo "cm_$st = $&pmc"
+    if pmd < $pm_deg
+      set pm_deg = $&pmd
+      set ugf_worst = $&ugm
+    end
+    if pmc < $cm_pm_deg
+      set cm_pm_deg = $&pmc
+    end
   end
 end
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "ugf_mhz = $&ugf_worst"
+echo "pm_deg = $pm_deg"
+echo "cm_pm_deg = $cm_pm_deg"
+echo "ugf_mhz = $ugf_worst"
 .endc
 .end

@@ -50,6 +50,13 @@ corner is named.
    with temperature and the rppd corner. The ``startup`` bench therefore
    fails its 80 % check there. gm itself is 1.77 mS per side.
 
+1.8 Loop phase margin at slow_cold (open)
+   ``loop`` gives 29 degrees in gain 2 during ph2 in fast mode at slow_cold
+   (53 degrees in low-power mode), against 73 degrees at typ, with the
+   differential crossover at 44 MHz instead of 129 MHz. The cause has not
+   been found. The first crossing of unity loop gain is taken, so a
+   pole-zero doublet from the boosted cascodes may also play a part.
+
 2. Switches, Comparator and Decode
 =================================
 
@@ -82,12 +89,56 @@ corner is named.
 ==============
 
 3.1 Operating point of the whole macro
-   The top plates of the sampling capacitors have no DC path, so the
-   operating point failed and fell back to a failing transient one. The
-   whole-macro decks set ``rshunt`` to 1 TOhm, which gives each node a DC
-   path without a measurable effect on the held charge.
+   The top plates of the sampling capacitors and the inner nodes of off
+   switches have no DC path, so the operating point failed, and its
+   fallback, a transient operating point, failed as well. With 1 TOhm from
+   every node to ground (``rshunt``) it still failed. With 10 GOhm, source
+   stepping converges in both modes. The leak moves a held summing node by
+   under 0.1 mV in a low-power cycle.
 
 3.2 Time points forced by the co-simulation
    ngspice lowers trtol to 1 when XSPICE devices are present, which doubled
    the time points of a whole-macro run. The decks restore it with
-   ``xtrtol=7``.
+   ``xtrtol=7``. Larger values (30) saved time but gave wrong residues.
+
+3.3 Time step collapse at a clock edge
+   Whole-macro runs stopped with "timestep too small" exactly at a CLK edge
+   (1.4, 1.5, 1.9, 2.8 us in different runs) when the step into the edge was
+   the full step limit. The circuit was quiet, and the step failed to
+   converge at every size down to 3e-21 s. It did not happen with the
+   synthesised sequencer in place of d_cosim, nor with a 0.5 ns step
+   limit. The clock of the whole-macro decks is now a PWL source with points
+   1, 0.3 and 0.1 ns ahead of every edge, so that the steps into an edge are
+   short while the step limit stays at T/10.
+
+3.4 Run time of the whole macro
+   A first whole-macro run took about 500 time points and 21 s a fast
+   cycle (gear, reltol 1e-4), so a conv run would have taken over an hour.
+   Gear at reltol 1e-3 with a T/10 step limit takes about 6 s a cycle and
+   moved the pair gains of a trim run by under 0.03 %. Trapezoidal
+   integration was faster again but rang on the reference nodes and
+   stopped, and gave wrong codes in the first frames. Even so, 16
+   conversions in one transient took about 17 minutes, which with the trim
+   search passes the 20 minute limit of a run. conv and sine therefore run
+   their frames as two transients side by side, and power runs its two
+   modes side by side. The trim search runs on the core with bench roles
+   (``hawca/core.py``), four cycles a case instead of a whole frame.
+
+3.5 First conversion after the operating point
+   The operating point leaves the OTA at its rails, because the capacitive
+   feedback sets no DC level. In the first microsecond VCMI sagged to
+   0.06 to 0.17 V and VOCM to 0.47 to 0.51 V, and the first conversion read
+   one code off (2 for code 1), and the first two sine frames after it read
+   three codes off. The divider that makes VCMI and VOCM drew only 2.4 uA,
+   so it took about 2 us to recover. It now draws 12 uA, and each
+   whole-macro transient leads with a warm-up frame whose code is dropped.
+   The level of VCMI and VOCM under switching load in steady state has not
+   been measured.
+
+3.6 Operating point of the loop bench
+   With its four loop states in one circuit, ``loop`` shared one gmin and
+   source stepping schedule among them, which failed at typ in low-power
+   mode and at the slow corners. The transient fallback then froze the
+   servo currents in their 1e12 H inductors and ended in nan or on a wrong
+   point. Each state now has its own operating point, and the fallback is
+   turned off, so a failed operating point fails the run.

@@ -42,8 +42,9 @@ not exist yet, the table says so, and the part is on ``signoff/pending``.
      - serious
      - The bias follows the synchronised FAST at once, and EOC is suppressed
        for the frame in flight and the next one.
-     - Sequencer RTL. The transistor run of a mid-frame mode change (make
-       target ``mode-change``) and the logic bench are not made yet.
+     - Sequencer RTL and the transistor run of a mid-frame mode change at
+       typical (``make mode-change``), whose result is in section 3. The
+       logic bench is not made yet.
    * - 3
      - The OTA output was reset at the start of ph2 while the StrongARMs were
        still integrating it, moving their threshold by up to 125 mV.
@@ -59,7 +60,8 @@ not exist yet, the table says so, and the part is on ``signoff/pending``.
      - The other pair samples the output in every amplification. ``loop``
        reports the worst of the unity hold and gain 2, and ``settle`` steps
        the unity hold too.
-     - ``settle`` (unity-hold step); ``loop`` is not made yet.
+     - ``settle`` (unity-hold step) and ``loop`` (unity hold and gain 2,
+       each in ph1 and ph2).
    * - 5
      - With inputs on code centres r6 sits on a threshold, so a converter
        that loses its last decisions still passes within 1 code.
@@ -130,8 +132,11 @@ state in the first circuit.
        measured only with the sampling load overstates the real one.
      - ``loop`` includes the ph2 states of the unity hold and gain 2 in its
        minimum, for both loops.
-     - Not built yet: ``loop`` is pending. The OTA's own ``ota_ac`` bench
-       measures both states.
+     - Fixed. ``loop`` takes the minimum over the unity hold and gain 2,
+       each in ph1 and in ph2 with the sampling pair open, for both loops.
+       By the frame table, c9 and c0 hold the configuration of gain 2 in
+       ph2. The differential margin misses 55 degrees at slow_cold, which
+       is listed.
    * - 2
      - A single decision latch, transparent in ph2, changes the DAC of the
        pair that is still holding its residue.
@@ -150,3 +155,32 @@ state in the first circuit.
      - The sequencer issues the next roles on CLK fall, and decode latches
        them only in the gap after CLK rises, with both phases low.
      - Fixed in the sequencer and ``decode``.
+
+3. Mid-frame Mode Change
+========================
+
+Finding 2 is covered at typical by ``make mode-change``, which runs the
+whole macro on its schematic netlists with the sequencer RTL in d_cosim.
+The input is the eighth conv input (code 119). FAST and CLK change together
+in c5 of frame 1, from 10 MHz to 1 MHz, and back in c5 of frame 3. The
+sequencer must drop the EOC of the frame in flight and of the one after it
+at each change, so only frames 0 and 5 may end with an EOC.
+
+The table below gives the result of the run of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Expected
+     - Run
+   * - Frames with an EOC
+     - 0 and 5
+     - 0 and 5
+   * - Codes at those EOCs
+     - 119
+     - 119 and 119
+   * - Wall time
+     - under 20 min
+     - 7.5 min

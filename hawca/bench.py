@@ -4,16 +4,20 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import macro, trim
-from .measure import LSB, code_errors, codes_at_eoc, ideal_code, pair_gains
+from . import core, macro, trim
+from .measure import LSB, average, code_errors, codes_at_eoc, ideal_code, pair_gains
 
 CONV_CODES = [1, 18, 35, 52, 68, 85, 102, 119, 136, 153, 170, 186, 203, 220, 237, 254]
 OVERRANGE = [-0.6, 0.6]
+POWER_INPUT = 0.2
 TRIM_INPUTS = [-0.03, 0.03]    # decisions D1 and D2 are zero at both
 SINE_AMPLITUDE = 0.45
 SINE_BIN = 7 / 16
+WARMUP_FRAMES = 1
+PARTS = 2                      # transients a conversion run is split into, run side by side
 
 
 def conv_inputs():
@@ -25,23 +29,19 @@ def conv_inputs():
 # trim
 # ---------------------------------------------------------------------------
 def gain_runner(setting, tag):
-    """measure(codes) for trim.search: one transient, two frames a code."""
+    """measure(codes) for trim.search: one core transient, two cases a code."""
     runs = []
 
     def measure(codes):
         runs.append(codes)
-        inputs = [vd for _ in codes for vd in TRIM_INPUTS]
-        trims = [code for code in codes for _ in TRIM_INPUTS]
-        frames = len(inputs)
+        cases = [(code, vd) for code in codes for vd in TRIM_INPUTS]
         folder = Path(setting["folder"]) / f"{tag}{len(runs)}"
         folder.mkdir(parents=True, exist_ok=True)
-        text = macro.deck(folder, setting["vdd"], setting["fast"], inputs, trims, frames, setting["header"], setting["netlist"])
-        record = macro.run(folder, text, "trim")
-        macro.check_frames(record, setting["vdd"], setting["fast"], frames)
+        record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
         gains = {}
         for index, code in enumerate(codes):
-            low = macro.residues(record, 2 * index, setting["fast"])
-            high = macro.residues(record, 2 * index + 1, setting["fast"])
+            low = core.residues(record, 2 * index, setting["fast"])
+            high = core.residues(record, 2 * index + 1, setting["fast"])
             gains[code] = pair_gains(low, high)
             print(f"trim code {code}: gain_a {gains[code][0]:.5f} gain_b {gains[code][1]:.5f}", file=sys.stderr)
         return gains
@@ -60,37 +60,76 @@ def run_trim(setting):
 # ---------------------------------------------------------------------------
 # conversions
 # ---------------------------------------------------------------------------
-def run_conv(setting):
-    code = run_trim(setting)
-    inputs = conv_inputs() + OVERRANGE
-    frames = len(inputs)
-    folder = Path(setting["folder"]) / "conv"
+def transient(setting, code, frames, tag, inputs=None, sine=None):
+    """Codes and sampled inputs of one whole-macro transient.
+
+    A warm-up frame on the first input leads, and its code is dropped: the
+    first frame after the operating point read one code off while VCMI and
+    VOCM settled."""
+    folder = Path(setting["folder"]) / tag
     folder.mkdir(parents=True, exist_ok=True)
-    text = macro.deck(folder, setting["vdd"], setting["fast"], inputs, [code], frames, setting["header"], setting["netlist"])
-    record = macro.run(folder, text, "conv")
-    macro.check_frames(record, setting["vdd"], setting["fast"], frames)
+    total = frames + WARMUP_FRAMES
+    inputs = [inputs[0]] * WARMUP_FRAMES + list(inputs) if inputs else [0.0] * total
+    text = macro.deck(folder, setting["vdd"], setting["fast"], inputs, [code], total, setting["header"],
+                      setting["netlist"], sine=sine)
+    record = macro.run(folder, text, tag)
+    macro.check_frames(record, setting["vdd"], setting["fast"], total)
     _, codes = codes_at_eoc(record, setting["vdd"], macro.period(setting["fast"]))
-    count = len(CONV_CODES)
+    sampled = macro.sampled_inputs(record, total, setting["fast"])
+    return codes[WARMUP_FRAMES:], sampled[WARMUP_FRAMES:]
+
+
+def in_parallel(jobs):
+    """Run the transients of jobs, each a zero-argument call, one process each."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return [future.result() for future in [pool.submit(job) for job in jobs]]
+
+
+def convert(setting, inputs, code, tag):
+    """Codes of the inputs, one frame each, in PARTS transients run side by side."""
+    size = math.ceil(len(inputs) / PARTS)
+    parts = [inputs[start:start + size] for start in range(0, len(inputs), size)]
+    jobs = [lambda part=part, index=index: transient(setting, code, len(part), f"{tag}{index + 1}", inputs=part)
+            for index, part in enumerate(parts)]
+    codes = [got for part_codes, _ in in_parallel(jobs) for got in part_codes]
     for vd, got in zip(inputs, codes):
         print(f"input {vd:+.6f} V: code {got}, ideal {ideal_code(vd)}", file=sys.stderr)
-    code_error, sum_error = code_errors(inputs[:count], codes[:count])
+    return codes
+
+
+def run_conv(setting):
+    code = run_trim(setting)
+    inputs = conv_inputs()
+    code_error, sum_error = code_errors(inputs, convert(setting, inputs, code, "conv"))
     print(f"max_code_err = {code_error}")
     print(f"sum_err = {sum_error}")
-    print(f"overrange_err = {max(abs(got - ideal_code(vd)) for vd, got in zip(inputs[count:], codes[count:]))}")
+
+
+def run_overrange(setting):
+    """Inputs beyond full scale saturate at codes 0 and 255; no trim bears on it."""
+    codes = convert(setting, OVERRANGE, 0, "overrange")
+    print(f"code_err = {max(abs(got - ideal_code(vd)) for vd, got in zip(OVERRANGE, codes))}")
 
 
 def run_sine(setting):
+    """16 back-to-back conversions of the sine, split over PARTS transients.
+
+    Each later transient starts the sine at the phase that the earlier ones
+    reached, so the 16 frames sample one continuous tone."""
     code = run_trim(setting)
     frames = 16
-    rate = 1 / (10 * macro.period(setting["fast"]))
-    folder = Path(setting["folder"]) / "sine"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = macro.deck(folder, setting["vdd"], setting["fast"], [0.0] * frames, [code], frames, setting["header"],
-                      setting["netlist"], sine=(SINE_AMPLITUDE, SINE_BIN * rate))
-    record = macro.run(folder, text, "sine")
-    macro.check_frames(record, setting["vdd"], setting["fast"], frames)
-    _, codes = codes_at_eoc(record, setting["vdd"], macro.period(setting["fast"]))
-    inputs = macro.sampled_inputs(record, frames, setting["fast"])
+    size = frames // PARTS
+    cycle = macro.period(setting["fast"])
+    frequency = SINE_BIN / (10 * cycle)
+    jobs = []
+    for index in range(PARTS):
+        # frame k of this transient samples at frame k + index*size of one long run
+        phase = 360.0 * frequency * (index * size - WARMUP_FRAMES) * 10 * cycle
+        jobs.append(lambda index=index, phase=phase: transient(setting, code, size, f"sine{index + 1}",
+                                                               sine=(SINE_AMPLITUDE, frequency, phase)))
+    results = in_parallel(jobs)
+    codes = [got for part_codes, _ in results for got in part_codes]
+    inputs = [vd for _, part_inputs in results for vd in part_inputs]
     for vd, got in zip(inputs, codes):
         print(f"input {vd:+.6f} V: code {got}, ideal {ideal_code(vd)}", file=sys.stderr)
     code_error, sum_error = code_errors(inputs, codes)
@@ -98,13 +137,37 @@ def run_sine(setting):
     print(f"sum_err = {sum_error}")
 
 
+def run_power(setting):
+    """Supply power over three whole frames a mode, from an operating point.
+
+    The sequencer is its synthesised kit-cell netlist. The two modes run side
+    by side and are averaged from the edge that starts c0 of frame 0 to the
+    end of frame 2."""
+    vdd, frames = setting["vdd"], 3
+    first, last = macro.FIRST_C0_EDGE, macro.FIRST_C0_EDGE + 10 * frames
+
+    def mode(fast):
+        folder = Path(setting["folder"]) / f"power_fast{fast}"
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = macro.edge_time(last, fast) + 0.1 * macro.period(fast)
+        text = macro.deck(folder, vdd, fast, [POWER_INPUT] * frames, [0], frames, setting["header"],
+                          setting["netlist"], gates=True, stop=stop)
+        record = macro.run(folder, text, "power")
+        return average(record["time"], vdd * record["idd"], macro.edge_time(first, fast), macro.edge_time(last, fast))
+
+    fast_w, lp_w = in_parallel([lambda: mode(1), lambda: mode(0)])
+    print(f"fast_mw = {fast_w * 1e3:.5f}")
+    print(f"lp_mw = {lp_w * 1e3:.5f}")
+
+
 def run_mode_change(setting):
     """FAST and CLK change together in mid-frame, fast to low power and back."""
-    vdd, frames = setting["vdd"], 9
+    vdd, frames = setting["vdd"], 6
     fast_cycle, slow_cycle = macro.period(1), macro.period(0)
     first = macro.FIRST_C0_EDGE
-    # cycle k lasts periods[k]; frames 0-2 fast, the switch in c5 of frame 2, back in c5 of frame 5
-    down, up = first + 25, first + 55
+    # cycle k lasts periods[k]; down in c5 of frame 1, up in c5 of frame 3, so
+    # frames 1 to 4 lose their EOC and frames 0 and 5 keep theirs
+    down, up = first + 15, first + 35
     periods = [fast_cycle] * down + [slow_cycle] * (up - down) + [fast_cycle] * (first + 10 * frames + 2 - up)
     clock, stop = macro.clock_edges(periods, vdd)
     switch_down = sum(periods[:down]) - fast_cycle / 4
@@ -128,10 +191,12 @@ def run_mode_change(setting):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hawca.bench")
-    parser.add_argument("bench", choices=["conv", "sine", "trim", "mode"])
+    parser.add_argument("bench", choices=["conv", "overrange", "sine", "trim", "power", "mode"])
     args = parser.parse_args(argv)
     setting = macro.environment()
-    {"conv": run_conv, "sine": run_sine, "trim": run_trim, "mode": run_mode_change}[args.bench](setting)
+    benches = {"conv": run_conv, "overrange": run_overrange, "sine": run_sine, "trim": run_trim, "power": run_power,
+               "mode": run_mode_change}
+    benches[args.bench](setting)
 
 
 if __name__ == "__main__":

@@ -69,6 +69,17 @@ def sample(time, wave, at):
     return np.interp(at, time, wave)
 
 
+def average(time, wave, start, stop):
+    """Mean of wave from start to stop, by the trapezoidal rule over the record's own points."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise RecordError(f"cannot average from {start:.4g} s to {stop:.4g} s over a record of "
+                          f"{time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate((np.interp([start], time, wave), wave[inside], np.interp([stop], time, wave)))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
 # ---------------------------------------------------------------------------
 # codes
 # ---------------------------------------------------------------------------

@@ -54,11 +54,12 @@ xmp4  px   vbpc vdd  vdd  sg13_lv_pmos w=1.6u l=1u    ng=1 as=0.544p ad=0.544p p
 * ---------------------------------------------------------------------------
 * Reference levels
 * ---------------------------------------------------------------------------
-* VDD/4 and VDD/2 from one rppd string, 2.4 uA at 1.2 V
-xrd1  vdd  vocm vss  rppd w=0.5u l=480u b=0
-xrd2  vocm vcmi vss  rppd w=0.5u l=240u b=0
-xrd3  vcmi vmid vss  rppd w=0.5u l=120u b=0
-xrd4  vmid vss  vss  rppd w=0.5u l=120u b=0
+* VDD/4 and VDD/2 from one rppd string, 12 uA at 1.2 V. At 2.4 uA the top
+* plates pulled VCMI to 0.1 V after start-up and it took 2 us to recover.
+xrd1  vdd  vocm vss  rppd w=0.5u l=96u b=0
+xrd2  vocm vcmi vss  rppd w=0.5u l=48u b=0
+xrd3  vcmi vmid vss  rppd w=0.5u l=24u b=0
+xrd4  vmid vss  vss  rppd w=0.5u l=24u b=0
 
 * vcmi feeds the top-plate switches, so it is held by a large MIM capacitor
 xcd1  vcmi vss  cap_cmim w=50u l=50u

@@ -4,9 +4,10 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from hawca.measure import (LSB, RecordError, code_errors, codes_at_eoc, ideal_code, ideal_sum, pair_gains,
+from hawca.measure import (LSB, RecordError, average, code_errors, codes_at_eoc, ideal_code, ideal_sum, pair_gains,
                            read_record, rising_edges, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -146,3 +147,23 @@ def test_pair_gains_known_answer():
 def test_pair_gains_needs_two_inputs():
     with pytest.raises(RecordError):
         pair_gains((0.01, 0.02, 0.04), (0.01, 0.02, 0.04))
+
+
+# ---------------------------------------------------------------------------
+# averages
+# ---------------------------------------------------------------------------
+def test_average_of_trapezoid():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert average(time, wave, 0.0, 4.0) == pytest.approx(1.0)
+    assert average(time, wave, 1.0, 2.0) == pytest.approx(2.0)
+    assert average(time, wave, 0.5, 1.5) == pytest.approx(1.75)
+    assert average(time, wave, 3.0, 4.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_average_outside_record_fails():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(RecordError):
+        average(time, np.array([1.0, 1.0]), 0.5, 2.0)
+    with pytest.raises(RecordError):
+        average(time, np.array([1.0, 1.0]), 0.8, 0.2)

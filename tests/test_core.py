@@ -1,0 +1,47 @@
+# ---------------------------------------------------------------------------
+# test_core.py : residues read from a core trim record
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from hawca import core
+from hawca.measure import RecordError
+
+CYCLE = 100e-9
+
+
+def staircase(levels):
+    """Record whose residue holds levels[k] through cycle k, with a 1 ns ramp at each edge."""
+    time, res = [0.0], [levels[0]]
+    for index in range(1, len(levels)):
+        time += [index * CYCLE, index * CYCLE + 1e-9]
+        res += [levels[index - 1], levels[index]]
+    time.append(len(levels) * CYCLE)
+    res.append(levels[-1])
+    return {"time": np.array(time), "res": np.array(res)}
+
+
+def levels_for(cases):
+    """Residue of every cycle: case k holds r0, r1, r2 = 10k+1, 10k+2, 10k+3 mV in its c1 to c3."""
+    levels = [0.0] * core.SETTLE_CYCLES
+    for index in range(cases):
+        levels += [-1.0] + [(10 * index + offset) * 1e-3 for offset in (1, 2, 3)]
+    return levels
+
+
+def test_residues_of_each_case():
+    record = staircase(levels_for(3))
+    for index in range(3):
+        expected = tuple((10 * index + offset) * 1e-3 for offset in (1, 2, 3))
+        assert core.residues(record, index, fast=1) == pytest.approx(expected)
+
+
+def test_case_start_follows_roles():
+    assert core.case_start(0) == core.SETTLE_CYCLES
+    assert core.case_start(2) - core.case_start(1) == len(core.CASE_ROLES)
+
+
+def test_truncated_record_fails():
+    record = staircase(levels_for(2))
+    with pytest.raises(RecordError):
+        core.residues(record, 2, fast=1)
