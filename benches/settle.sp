@@ -22,6 +22,9 @@ vrp   vrp_s 0 0.85
 vrn   vrn_s 0 0.35
 rrp   vrp_s vrefp 50
 rrn   vrn_s vrefn 50
+* the macro's own decoupling of the references
+xdrp  vrefp 0 cap_cmim w=36.45u l=36.45u
+xdrn  vrefn 0 cap_cmim w=36.45u l=36.45u
 * input steps: 0 V, then +0.5 V in cycle 6, 0 V in cycle 8, +0.25 V in
 * cycle 10, 0 V in cycle 12, +0.5 V in cycle 14
 vinp  vinp_s 0 pwl(0 0.6 6u 0.6 6.001u 0.85 8u 0.85 8.001u 0.6 10u 0.6 10.001u 0.725 12u 0.725 12.001u 0.6 14u 0.6 14.001u 0.85)
@@ -82,6 +85,9 @@ xcore outp outn vinp vinn vrefp vrefn vcmi vocm vbp vbpc vbnc vbn
 xchi  outp outn vrefp vrefn zero ph2 qh qh_b vdd 0 comparator
 xclo  outp outn vrefn vrefp 0    ph2 ql ql_b vdd 0 comparator
 
+* 100 pS from every node to ground lets the operating point converge, as
+* in the whole-macro decks; without it the operating point failed at slow.
+.option rshunt=1e10
 .tran 1n 15.6u 0 10n
 .control
 save v(outp) v(outn) v(ph1) v(vdd)

@@ -142,3 +142,11 @@ corner is named.
    servo currents in their 1e12 H inductors and ended in nan or on a wrong
    point. Each state now has its own operating point, and the fallback is
    turned off, so a failed operating point fails the run.
+
+3.7 Decisions in low-power mode (open)
+   At typ in low-power mode, conv misses by up to 12 codes. The residues
+   show that a decision of D = 0 is applied where r = -0.30 V calls for
+   D = -1, while the unity hold and the gain-2 steps themselves are right.
+   Fast mode converts within one code at typ. The same error appears with
+   1 TOhm in place of 10 GOhm from every node to ground, so the shunt is not
+   the cause. The cause has not been found yet.

@@ -183,4 +183,4 @@ The table below gives the result of the run of this change.
      - 119 and 119
    * - Wall time
      - under 20 min
-     - 7.5 min
+     - 9.0 min, with a sign-off run beside it

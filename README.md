@@ -32,13 +32,35 @@ clocks.
 
 ## 1. Results
 
-The table below gives the state of each row of the specification. Figures
-come from the runs named beside them, at the typical corner unless stated.
-Every row that is not met, or not built yet, stands in `signoff/pending`.
+The table below gives each row of the specification with its figure at
+typical and its worst figure over the four corners and both modes. Every
+figure comes from the schematic netlists in `signoff run signoff/hawca.toml`
+(the sign-off run of this version), and settle from `signoff sim
+signoff/hawca.toml settle` at each corner after its deck gained a shunt for
+the operating point. No layout is drawn yet. Every row that is not met, or
+not built yet, stands in `signoff/pending`.
 
-| Row | Limit | Figure | Source | Run |
-|-----|-------|--------|--------|-----|
-| conv (16 DC inputs after trim) | 1 code | not yet run | schematic | `signoff run signoff/hawca.toml` |
+| Row | Limit | Typical, fast mode | Worst | Where | State |
+|-----|-------|--------------------|-------|-------|-------|
+| conv, 16 DC inputs after trim | at most 1 code | 0 | 63 | slow_cold, low power | open |
+| sine_typ, near-Nyquist sine | at most 1 code | 1 | 1 | typ | met |
+| pm, differential loop | at least 55 deg | 72.6 | 28.9 | slow_cold, fast | open |
+| cm_pm, CM loop | at least 45 deg | 83.9 | 80.1 | fast, low power | met |
+| settle, error 40 ns after a step | at most 2 mV | 0.79 | 1.93 | slow | met |
+| startup | at most 10 us | 0.91 | current 53 % of design | slow_cold | open |
+| power_fast | at most 1.2 mW | 0.727 | | typ | met |
+| power_lp | at most 0.2 mW | 0.127 (low power) | | typ | met |
+| gain_err_untrimmed, reported | | 0.26 % | 57.9 % | slow_cold, fast | reported |
+| gain_err_trimmed, reported | | 0.012 % | 20.0 % | slow_cold, fast | reported |
+| conv_sum (project), sum error | at most 1 | 0 | 126 | slow_cold, low power | open |
+| sine_sum (project), sum error | at most 1 | 1 | 1 | typ | met |
+| overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
+| dnl, missing_codes, dnl_mismatch, sndr, agree | model | not built | | | open |
+| logic, reset, route, slack | sequencer | not built | | | open |
+
+In low-power mode at typical, conv misses by 12 codes because some
+decisions come out as zero (`doc/design_notes.rst`, 3.7). At slow_cold the
+OTA loses gain and phase margin and the bias runs at half its current.
 
 ## 2. Use
 
@@ -53,6 +75,9 @@ make setup test
 ```
 
 `.ci/run` runs the second command after installing `make` and `patch`.
+`make mode-change` runs the whole macro at typical while FAST and CLK change
+together in mid-frame, both ways; its result is recorded in
+`doc/design_review.rst`.
 
 The tools that the project needs are ngspice 45 with d_cosim and Icarus
 support, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
@@ -60,23 +85,44 @@ with NumPy and pytest, and `signoff`.
 
 ## 3. Sign-off
 
-`signoff` is the sign-off tool that the project needs. `signoff run
+`signoff` is a sign-off tool that the project needs. `signoff run
 signoff/hawca.toml` runs every bench of the configuration at the typical,
 slow, slow-cold and fast corners and holds each figure to the locked limits in
 `signoff/hawca.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
-## 4. Layout of the repository
+## 4. Benches
+
+The benches of the limits are listed in the table below. The whole-macro
+benches run the schematic netlists of every block with the sequencer RTL in
+ngspice's d_cosim, except power, which uses the synthesised kit-cell netlist
+of the sequencer.
+
+| Bench     | Kind    | Runs |
+|-----------|---------|------|
+| conv      | command | trim search on the core, then 16 DC inputs at c + 0.3 LSB, as two transients of 8 frames side by side |
+| sine      | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as two transients |
+| overrange | command | inputs of -0.6 V and +0.6 V at code 0 of the trim |
+| trim      | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours |
+| loop      | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2 |
+| settle    | deck    | three steps of the core with real phases, error 40 ns after the switches close |
+| startup   | deck    | bias and OTA from a supply ramp and from a forced zero-current state |
+| power     | command | three whole frames a mode from an operating point, both modes side by side |
+
+Each whole-macro transient starts from an operating point and leads with a
+warm-up frame whose code is dropped.
+
+## 5. Layout of the repository
 
 The folders are listed in the table below.
 
 | Folder    | Contents |
 |-----------|----------|
 | spice/    | block subcircuits, one a file |
-| benches/  | ngspice decks |
+| benches/  | ngspice decks and the mode-change configuration |
 | rtl/      | sequencer, its co-simulation wrapper and synthesis |
 | hawca/    | Python measurements, trim procedure and command benches |
 | signoff/  | configuration, locked limits and the pending list |
-| tests/    | unit tests and their cases |
+| tests/    | unit tests, their cases and the planted fault |
 | doc/      | design review and design notes |
