@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 # conv and sine run two transients side by side, so signoff gets half the cores
 JOBS    ?= $(shell expr $$(nproc) / 2)
 
-.PHONY: all setup build test unit signoff demo mode-change clean
+.PHONY: all setup build test unit signoff demo mode-change crossings clean
 
 all: build
 
@@ -48,6 +48,15 @@ demo: build
 # ---------------------------------------------------------------------------
 mode-change: build
 	$(SIGNOFF) sim benches/mode_change.toml mode --corner typ --out build/signoff/mode-change
+
+# ---------------------------------------------------------------------------
+# block benches at the crossings of the ranges, recorded in doc/design_review.rst
+# ---------------------------------------------------------------------------
+CROSSING_BENCHES = tgate_r bootswitch_r comp_tran phasegen_tran decode_tran ota_op cmfb_tran bias_op startup loop
+
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+	  --at fast=1,0 -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

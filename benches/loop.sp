@@ -113,13 +113,13 @@ xcwon bn vss cparasitic c=50f
 xcwxp xp vss cparasitic c=15f
 xcwxn xn vss cparasitic c=15f
 
-xpa xp xn bp bn vinp vinn vrefp vrefn vcmi
+xpa xp xn bp bn b1p_a b1n_a vinp vinn vrefp vrefn vcmi
 + topcm_a topamp_a c1g_ap c1g_an c1o_a_b c2g_ap c2g_an c2o_a_b ving_ap ving_an vin_a_b
 + g2_a h1_a h1_a_b h0_a h0_a_b l1_a l1_a_b l0_a l0_a_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss mdac_pair
 
-xpbb xp xn bp bn bp bn vrefp vrefn vcmi
-+ topcm_b topamp_b vdd vdd vss c2g_bp c2g_bn c2o_b_b vss vss vdd
+xpbb xp xn bp bn bp bn bp bn vrefp vrefn vcmi
++ topcm_b topamp_b vss vss vdd c2g_bp c2g_bn c2o_b_b vss vss vdd
 + g2_b h1_b h1_b_b h0_b h0_b_b l1_b l1_b_b l0_b l0_b_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss mdac_pair
 
@@ -173,6 +173,10 @@ itn   0   bn  dc 0 ac {iinj*polarity}
 .nodeset v(xcore.ch)=0 v(xcore.ch_b)=1.2
 .nodeset v(xcore.xclo.xa)={1.2*(2-ph)} v(xcore.xclo.xb)=1.2 v(xcore.xclo.na)={1.2*(ph-1)} v(xcore.xclo.nb)=0
 .nodeset v(xcore.cl)=1.2 v(xcore.cl_b)=0
+
+* The bias core starts from near its own levels. Without this the operating
+* point of gain 2 in ph1 failed source stepping at slow_cold.
+.nodeset v(xcore.xb.vn)=0.45 v(xcore.xb.vpc)=0.6
 
 .control
 * The transient fallback of the operating point is turned off, because the

@@ -17,32 +17,36 @@ TRIM_INPUTS = [-0.03, 0.03]    # decisions D1 and D2 are zero at both
 SINE_AMPLITUDE = 0.45
 SINE_BIN = 7 / 16
 WARMUP_FRAMES = 1
-PARTS = 2                      # transients a conversion run is split into, run side by side
+PARTS = 4                      # transients a conversion run is split into, run side by side
 
 
 def conv_inputs():
-    """Vd = -0.5 V + (c + 0.3) LSB, so that no decision sits on a threshold."""
-    return [-0.5 + (code + 0.3) * LSB for code in CONV_CODES]
+    """Vd at c + 0.2 LSB on odd codes and c + 0.8 LSB on even codes.
+
+    These sit off every threshold, and each lies within 0.25 LSB of the code
+    edge on the side where losing D7 and B8 moves S by 2 from the ideal."""
+    return [-0.5 + (code + (0.2 if code % 2 else 0.8)) * LSB for code in CONV_CODES]
 
 
 # ---------------------------------------------------------------------------
 # trim
 # ---------------------------------------------------------------------------
 def gain_runner(setting, tag):
-    """measure(codes) for trim.search: one core transient, two cases a code."""
+    """measure(codes) for trim.search: one core transient a code, run side by side."""
     runs = []
+
+    def one_code(code, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        cases = [(code, vd) for vd in TRIM_INPUTS]
+        record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
+        return pair_gains(core.residues(record, 0, setting["fast"]), core.residues(record, 1, setting["fast"]))
 
     def measure(codes):
         runs.append(codes)
-        cases = [(code, vd) for code in codes for vd in TRIM_INPUTS]
-        folder = Path(setting["folder"]) / f"{tag}{len(runs)}"
-        folder.mkdir(parents=True, exist_ok=True)
-        record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
-        gains = {}
-        for index, code in enumerate(codes):
-            low = core.residues(record, 2 * index, setting["fast"])
-            high = core.residues(record, 2 * index + 1, setting["fast"])
-            gains[code] = pair_gains(low, high)
+        base = Path(setting["folder"]) / f"{tag}{len(runs)}"
+        jobs = [lambda code=code: one_code(code, base / f"code{code}") for code in codes]
+        gains = dict(zip(codes, in_parallel(jobs)))
+        for code in codes:
             print(f"trim code {code}: gain_a {gains[code][0]:.5f} gain_b {gains[code][1]:.5f}", file=sys.stderr)
         return gains
 
@@ -138,26 +142,42 @@ def run_sine(setting):
 
 
 def run_power(setting):
-    """Supply power over three whole frames a mode, from an operating point.
+    """Supply power over three whole frames a mode, after a warm-up frame.
 
-    The sequencer is its synthesised kit-cell netlist. The two modes run side
-    by side and are averaged from the edge that starts c0 of frame 0 to the
-    end of frame 2."""
-    vdd, frames = setting["vdd"], 3
-    first, last = macro.FIRST_C0_EDGE, macro.FIRST_C0_EDGE + 10 * frames
+    The macro runs with the sequencer RTL in d_cosim, and the synthesised
+    sequencer runs alone on the same clock and decisions, so a mode costs
+    two transients, all four side by side. Both are averaged from the edge
+    that starts c0 of frame 1 to the end of frame 3. The sequencer's output
+    buffers appear in both runs, so the sum errs high by their share."""
+    vdd, frames = setting["vdd"], WARMUP_FRAMES + 3
+    first, last = macro.FIRST_C0_EDGE + 10 * WARMUP_FRAMES, macro.FIRST_C0_EDGE + 10 * frames
 
-    def mode(fast):
+    def window(fast):
+        return macro.edge_time(first, fast), macro.edge_time(last, fast)
+
+    def analog(fast):
         folder = Path(setting["folder"]) / f"power_fast{fast}"
         folder.mkdir(parents=True, exist_ok=True)
         stop = macro.edge_time(last, fast) + 0.1 * macro.period(fast)
         text = macro.deck(folder, vdd, fast, [POWER_INPUT] * frames, [0], frames, setting["header"],
-                          setting["netlist"], gates=True, stop=stop)
+                          setting["netlist"], stop=stop)
         record = macro.run(folder, text, "power")
-        return average(record["time"], vdd * record["idd"], macro.edge_time(first, fast), macro.edge_time(last, fast))
+        return average(record["time"], vdd * record["idd"], *window(fast))
 
-    fast_w, lp_w = in_parallel([lambda: mode(1), lambda: mode(0)])
-    print(f"fast_mw = {fast_w * 1e3:.5f}")
-    print(f"lp_mw = {lp_w * 1e3:.5f}")
+    def sequencer(fast):
+        folder = Path(setting["folder"]) / f"sequencer_fast{fast}"
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = macro.edge_time(last, fast) + 0.1 * macro.period(fast)
+        text = macro.sequencer_deck(folder, vdd, fast, POWER_INPUT, frames, setting["header"], setting["netlist"], stop)
+        record = macro.run(folder, text, "sequencer", recorded=["idd"])
+        return average(record["time"], vdd * record["idd"], *window(fast))
+
+    fast_w, lp_w, seq_fast_w, seq_lp_w = in_parallel([lambda: analog(1), lambda: analog(0),
+                                                      lambda: sequencer(1), lambda: sequencer(0)])
+    print(f"sequencer_fast_uw = {seq_fast_w * 1e6:.3f}")
+    print(f"sequencer_lp_uw = {seq_lp_w * 1e6:.3f}")
+    print(f"fast_mw = {(fast_w + seq_fast_w) * 1e3:.5f}")
+    print(f"lp_mw = {(lp_w + seq_lp_w) * 1e3:.5f}")
 
 
 def run_mode_change(setting):

@@ -1,6 +1,35 @@
 * ---------------------------------------------------------------------------
 * decode.spice : role latches, decision latches and switch drivers
 * ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Static latch, transparent while en is high
+* ---------------------------------------------------------------------------
+* Ten devices against the eighteen of the kit's latch. Its input is always a
+* gate output or a buffered pin, so it needs no input inverter, and the
+* enables come already in both polarities.
+.subckt decode_latch q q_b d en en_b vdd vss
+
+* pass gate
+xpn  x   en   d    vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xpp  x   en_b d    vdd sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u pd=2.68u
+
+* forward inverter
+xfn  q_b x    vss  vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xfp  q_b x    vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+* keeper, a clocked inverter that is off while the pass gate is open
+xkn1 x   en_b kn   vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xkn2 kn  q_b  vss  vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xkp1 x   en   kp   vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xkp2 kp  q_b  vdd  vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+
+* output
+xon  q   q_b  vss  vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xop  q   q_b  vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+.ends decode_latch
+
 .subckt decode clk ph1 ph1e ph2 ph2e amp_a track unity zthr ch cl
 + topcm_a topamp_a c1o_a c1o_a_b c2o_a c2o_a_b vin_a vin_a_b g2_a
 + h1_a h1_a_b h0_a h0_a_b l1_a l1_a_b l0_a l0_a_b
@@ -20,34 +49,33 @@ xgapb gap21_b gap21        vdd vss sg13g2_inv_1
 * The products of two roles are formed ahead of the latches and latched
 * themselves. Each then changes at most once per gap, so AND terms of two
 * role bits cannot glitch while the latches open. U is only used inside
-* these products and has no latch of its own.
+* these products and has no latch of its own. The sequencer never puts
+* pair B in the unity hold, so that product is not formed.
 xpau d_au   amp_a unity  vdd vss sg13g2_and2_1
-xpbu d_bu   amp_a unity  vdd vss sg13g2_nor2b_1
 xpga d_g2a  unity amp_a  vdd vss sg13g2_nor2b_1
 xpgb d_g2b  amp_a unity  vdd vss sg13g2_nor2_1
 xpsa d_sa   amp_a track  vdd vss sg13g2_nor2_1
 
-xla  ra    amp_a gap21 vdd vss sg13g2_dlhq_1
-xlt  rt    track gap21 vdd vss sg13g2_dlhq_1
-xlz  rz    zthr  gap21 vdd vss sg13g2_dlhq_1
-xlau rau   d_au  gap21 vdd vss sg13g2_dlhq_1
-xlbu rbu   d_bu  gap21 vdd vss sg13g2_dlhq_1
-xlga rg2a  d_g2a gap21 vdd vss sg13g2_dlhq_1
-xlgb rg2b  d_g2b gap21 vdd vss sg13g2_dlhq_1
-xlsa rsa   d_sa  gap21 vdd vss sg13g2_dlhq_1
-
-xrab ra_b  ra vdd vss sg13g2_inv_1
+xla  ra   ra_b   amp_a gap21 gap21_b vdd vss decode_latch
+xlt  rt   rt_b   track gap21 gap21_b vdd vss decode_latch
+xlz  rz   rz_b   zthr  gap21 gap21_b vdd vss decode_latch
+xlau rau  rau_b  d_au  gap21 gap21_b vdd vss decode_latch
+xlga rg2a rg2a_b d_g2a gap21 gap21_b vdd vss decode_latch
+xlgb rg2b rg2b_b d_g2b gap21 gap21_b vdd vss decode_latch
+xlsa rsa  rsa_b  d_sa  gap21 gap21_b vdd vss decode_latch
 
 * ---------------------------------------------------------------------------
 * Decision latches, one pair of bits per capacitor pair
 * ---------------------------------------------------------------------------
 * A changes only in the gap, while ph2 is low, so the gates cannot glitch.
-xena gate_a ph2 ra_b vdd vss sg13g2_and2_1
-xenb gate_b ph2 ra   vdd vss sg13g2_and2_1
-xlha ha ch gate_a vdd vss sg13g2_dlhq_1
-xlla la cl gate_a vdd vss sg13g2_dlhq_1
-xlhb hb ch gate_b vdd vss sg13g2_dlhq_1
-xllb lb cl gate_b vdd vss sg13g2_dlhq_1
+xena gate_a_b ph2 ra_b   vdd vss sg13g2_nand2_1
+xia  gate_a   gate_a_b   vdd vss sg13g2_inv_1
+xenb gate_b_b ph2 ra     vdd vss sg13g2_nand2_1
+xib  gate_b   gate_b_b   vdd vss sg13g2_inv_1
+xlha ha ha_b ch gate_a gate_a_b vdd vss decode_latch
+xlla la la_b cl gate_a gate_a_b vdd vss decode_latch
+xlhb hb hb_b ch gate_b gate_b_b vdd vss decode_latch
+xllb lb lb_b cl gate_b gate_b_b vdd vss decode_latch
 
 * ---------------------------------------------------------------------------
 * Switch logic, every node below is the complement of its output
@@ -59,20 +87,20 @@ xtaa  n_topamp_a  ra   gap21_b     vdd vss sg13g2_nand2_1
 xc2a  n_c2o_a     rsa  ph1  rau    vdd vss sg13g2_a21oi_1
 xg2a  n_g2_a      rg2a             vdd vss sg13g2_inv_1
 xh1a  n_h1_a      rg2a ha          vdd vss sg13g2_nand2_1
-xh0a  n_h0_a      ha   rg2a        vdd vss sg13g2_nand2b_1
+xh0a  n_h0_a      ha_b rg2a        vdd vss sg13g2_nand2_1
 xl1a  n_l1_a      rg2a la          vdd vss sg13g2_nand2_1
-xl0a  n_l0_a      la   rg2a        vdd vss sg13g2_nand2b_1
+xl0a  n_l0_a      la_b rg2a        vdd vss sg13g2_nand2_1
 xvia  n_vin_a     ph1  ph2  rt     vdd vss sg13g2_o21ai_1
 
 * pair B
 xtcb  n_topcm_b   ra   ph1e        vdd vss sg13g2_nand2_1
 xtab  n_topamp_b  ra   gap21       vdd vss sg13g2_or2_1
-xc2b  n_c2o_b     ra   ph1  rbu    vdd vss sg13g2_a21oi_1
+xc2b  n_c2o_b     ra   ph1         vdd vss sg13g2_nand2_1
 xg2b  n_g2_b      rg2b             vdd vss sg13g2_inv_1
 xh1b  n_h1_b      rg2b hb          vdd vss sg13g2_nand2_1
-xh0b  n_h0_b      hb   rg2b        vdd vss sg13g2_nand2b_1
+xh0b  n_h0_b      hb_b rg2b        vdd vss sg13g2_nand2_1
 xl1b  n_l1_b      rg2b lb          vdd vss sg13g2_nand2_1
-xl0b  n_l0_b      lb   rg2b        vdd vss sg13g2_nand2b_1
+xl0b  n_l0_b      lb_b rg2b        vdd vss sg13g2_nand2_1
 
 * zero threshold
 xzr   n_zero      rz               vdd vss sg13g2_inv_1

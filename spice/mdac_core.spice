@@ -2,9 +2,11 @@
 * mdac_core.spice : residue amplifier with two swapping capacitor pairs
 * ---------------------------------------------------------------------------
 * The p-side summing node goes to the OTA's inverting input (inn), since the
-* p-side capacitors flip onto outp. Pair B never tracks the input: its input
-* switches are off and tied to its own outputs so that both pairs carry the
-* same switch parasitics, and its C1 switches stay on with plain gates.
+* p-side capacitors flip onto outp. Pair B never tracks the input, so its C1
+* is wired straight to the outputs. A plain gate there was 7.6 to 28 kOhm at
+* slow_cold, a pole near 10 MHz in the feedback factor. Its C1 and input
+* switches stay in place, off and with both sides on the output, so that
+* both pairs load the outputs alike.
 
 .subckt mdac_core outp outn vinp vinn vrefp vrefn vcmi vocm vbp vbpc vbnc vbn
 + ph1 ph1_b ph2 ph2_b
@@ -39,7 +41,7 @@ xbc2bn c2o_b c2o_b_b outn c2g_bn vdd vss bootswitch
 * ---------------------------------------------------------------------------
 * pair A
 * ---------------------------------------------------------------------------
-xpa xp xn outp outn vinp vinn vrefp vrefn vcmi
+xpa xp xn outp outn b1p_a b1n_a vinp vinn vrefp vrefn vcmi
 + topcm_a topamp_a c1g_ap c1g_an c1o_a_b c2g_ap c2g_an c2o_a_b ving_ap ving_an vin_a_b
 + g2_a h1_a h1_a_b h0_a h0_a_b l1_a l1_a_b l0_a l0_a_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss mdac_pair
@@ -47,8 +49,8 @@ xpa xp xn outp outn vinp vinn vrefp vrefn vcmi
 * ---------------------------------------------------------------------------
 * pair B
 * ---------------------------------------------------------------------------
-xpb xp xn outp outn outp outn vrefp vrefn vcmi
-+ topcm_b topamp_b vdd vdd vss c2g_bp c2g_bn c2o_b_b vss vss vdd
+xpb xp xn outp outn outp outn outp outn vrefp vrefn vcmi
++ topcm_b topamp_b vss vss vdd c2g_bp c2g_bn c2o_b_b vss vss vdd
 + g2_b h1_b h1_b_b h0_b h0_b_b l1_b l1_b_b l0_b l0_b_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss mdac_pair
 

@@ -5,9 +5,11 @@
 * cap_cmim, so that they match. Trim units are 4 fF (1.58 um square), about
 * 0.2 % of the gain each. Top plates (PLUS) face the summing node because the
 * bottom plate carries the larger parasitic. Gates named *g_p and *g_n come
-* from bootstrap drivers referred to the p-side or n-side signal.
+* from bootstrap drivers referred to the p-side or n-side signal. C1's bottom
+* plates are pins, so that a pair whose C1 never leaves the output can be
+* wired to it with its switches left on the same node, off.
 
-.subckt mdac_pair xp xn outp outn vinp vinn vrefp vrefn vcmi
+.subckt mdac_pair xp xn outp outn b1p b1n vinp vinn vrefp vrefn vcmi
 + topcm topamp c1g_p c1g_n c1o_b c2g_p c2g_n c2o_b ving_p ving_n vin_b
 + g2 h1 h1_b h0 h0_b l1 l1_b l0 l0_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss

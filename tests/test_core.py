@@ -23,7 +23,7 @@ def staircase(levels):
 
 def levels_for(cases):
     """Residue of every cycle: case k holds r0, r1, r2 = 10k+1, 10k+2, 10k+3 mV in its c1 to c3."""
-    levels = [0.0] * core.SETTLE_CYCLES
+    levels = [0.0] * core.settle_cycles(fast=1)
     for index in range(cases):
         levels += [-1.0] + [(10 * index + offset) * 1e-3 for offset in (1, 2, 3)]
     return levels
@@ -37,8 +37,9 @@ def test_residues_of_each_case():
 
 
 def test_case_start_follows_roles():
-    assert core.case_start(0) == core.SETTLE_CYCLES
-    assert core.case_start(2) - core.case_start(1) == len(core.CASE_ROLES)
+    assert core.case_start(0, fast=1) == core.settle_cycles(fast=1) == 10
+    assert core.case_start(0, fast=0) == core.settle_cycles(fast=0) == 3
+    assert core.case_start(2, fast=1) - core.case_start(1, fast=1) == len(core.CASE_ROLES)
 
 
 def test_truncated_record_fails():

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hawca.bench import conv_inputs
 from hawca.measure import (LSB, RecordError, average, code_errors, codes_at_eoc, ideal_code, ideal_sum, pair_gains,
                            read_record, rising_edges, worst)
 
@@ -21,14 +22,21 @@ def centre(code):
     return -0.5 + (code + 0.3) * LSB
 
 
+def residues(vd):
+    """Ideal residues r0 to r7 of the frame and the decisions D1 to D7 taken on them."""
+    values, taken = [vd], []
+    for _ in range(7):
+        decision = 1 if values[-1] > 0.125 else -1 if values[-1] < -0.125 else 0
+        taken.append(decision)
+        values.append(2 * values[-1] - decision * 0.5)
+    return values, taken
+
+
 def decisions(vd, keep=8):
-    """Ideal 1.5-bit decisions of the frame, with the last 8 - keep lost."""
-    residue, total = vd, 0
-    for bit in range(1, 8):
-        decision = 1 if residue > 0.125 else -1 if residue < -0.125 else 0
-        residue = 2 * residue - decision * 0.5
-        total += decision * 2 ** (8 - bit) * (bit < keep)
-    return total + (1 if residue > 0 else -1) * (keep > 7)
+    """Ideal redundant sum of the frame, with the last 8 - keep decisions lost."""
+    values, taken = residues(vd)
+    total = sum(decision * 2 ** (7 - index) * (index + 1 < keep) for index, decision in enumerate(taken))
+    return total + (1 if values[-1] > 0 else -1) * (keep > 7)
 
 
 # ---------------------------------------------------------------------------
@@ -102,16 +110,21 @@ def test_rising_edges_only():
 # ---------------------------------------------------------------------------
 # code and sum errors
 # ---------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="listed miss: at c + 0.3 LSB every r7 is +0.15 V, so B8 = +1 and D7 is -1 or 0, "
-                                       "and S moves by exactly 1 when both are zeroed")
 def test_lost_last_decisions_fail_the_sum_check():
-    inputs = [centre(code) for code in (1, 18, 35, 52, 68, 85, 102, 119, 136, 153, 170, 186, 203, 220, 237, 254)]
+    inputs = conv_inputs()
     whole = [decisions(vd) for vd in inputs]
     lost = [decisions(vd, keep=7) for vd in inputs]
     assert lost != whole
-    assert code_errors(inputs, [(s + 255) // 2 for s in whole], whole) == (0, 0)
+    assert code_errors(inputs, [(s + 255) // 2 for s in whole], whole) == (0, 1)
     _, sum_error = code_errors(inputs, [(s + 255) // 2 for s in lost], lost)
     assert sum_error >= 2
+
+
+def test_conv_inputs_sit_off_every_threshold():
+    for vd in conv_inputs():
+        values, _ = residues(vd)
+        assert min(abs(abs(value) - 0.125) for value in values[:7]) > 10e-3
+        assert abs(values[7]) > 10e-3
 
 
 def test_worst_in_both_orders():
