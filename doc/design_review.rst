@@ -69,10 +69,10 @@ not exist yet, the table says so, and the part is on ``signoff/pending``.
      - Inputs moved to c + 0.3 LSB, and ``sum_err`` is held to 1 by project
        rows. Note that at these inputs every r7 is +0.15 V, so B8 = +1 and D7
        is -1 or 0, and zeroing both moves S by exactly 1. The known-answer
-       case with D7 and B8 zeroed therefore passes the sum check, and it is
-       kept as a listed miss.
-     - Rows ``conv_sum`` and ``sine_sum``; ``tests/test_measure.py``
-       (listed miss).
+       case with D7 and B8 zeroed therefore passed the sum check. Since the
+       revision (R7, finding 15) the inputs sit at c + 0.2 LSB on odd codes
+       and c + 0.8 LSB on even codes, and that case fails the check.
+     - Rows ``conv_sum`` and ``sine_sum``; ``tests/test_measure.py``.
    * - 6
      - The settling load is about 3.1 pF per side at slow, and the bias loses
        about 9 % of gm at 85 C, so a design for 2.5 pF errs by 3.8 mV.
@@ -184,3 +184,120 @@ The table below gives the result of the run of this change.
    * - Wall time
      - under 20 min
      - 9.0 min, with a sign-off run beside it
+
+4. Revision of the First Circuit
+================================
+
+The review of the first circuit traced each miss to a cause, listed as R1
+to R8 in section 8 of the architecture. The table gives the state of each
+in the second circuit and the run that shows it. All figures are schematic
+runs named by bench and corner; none is extracted. Design notes section 4
+has the detail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix or reason for none
+     - Shown by
+   * - R1
+     - Pair B's C1 reached the outputs through transmission gates at the
+       output common mode, a pole near 10 MHz at slow_cold; ``loop`` gave
+       28.9 degrees.
+     - C1 of pair B wired to the outputs with no switch; pair B carries
+       pair A's C1 switches, held off, so both pairs are loaded alike.
+     - ``loop`` at slow_cold: 75.8 degrees in fast mode (28.9 before).
+   * - R2
+     - The output bootstrap switches grounded their boost capacitor while
+       the gate was still high and drew 72 to 110 fC from the outputs.
+     - Edges timed apart; 0.57 to 2.24 fC drawn at turn-off over the four
+       corners. The gates reach 1.78 to 1.95 V against their bulk, listed.
+     - ``bootswitch_r`` at every corner; ``conv`` in low-power mode.
+   * - R3
+     - Comparator threshold moves with the input common mode.
+     - Open. Two capacitive-threshold comparators held the threshold over
+       0.50 to 0.66 V but cost about one LSB on a full-scale reversal;
+       the first comparator stays (design notes 4.9).
+     - ``comp_tran`` at each corner's common modes, rows
+       ``comp_threshold`` and ``comp_threshold_lo``, listed.
+   * - R4
+     - OTA gain at the -0.25 V edge of 24.5 dB at slow_cold.
+     - Open. A booster pair referred to a bias replica of the folding node
+       held the worse edge at 54.7 dB or more at every corner and mode,
+       but the whole-macro decks could not be run with it inside the time
+       cap (design notes 4.5 and 4.6); the first OTA stays.
+     - ``ota_op`` at each edge, row ``ota_swing_gain``, listed.
+   * - R5
+     - No bench applied a full-scale reversal.
+     - ``settle`` applies -0.5 V held by pair B to +0.5 V and back. No
+       output zeroing switch: at typ the reversal lands within 0.25 mV of
+       the hold from zero without one; at slow_cold it has not settled at
+       40 ns, which is listed.
+     - ``settle``, row ``reversal``.
+   * - R6
+     - ``startup`` held slow_cold to the typical design current.
+     - The deck types in each corner's designed current from the bias
+       equation; the start-up pull-down is eight times wider.
+     - ``startup`` at every corner, the ``mode_leg_grounded`` fault.
+   * - R7
+     - Losing D7 and B8 passed the sum check.
+     - conv inputs at c + 0.2 LSB (odd c) or c + 0.8 LSB (even c).
+     - ``tests/test_measure.py``, the case with D7 and B8 zeroed, which now
+       fails the sum check.
+   * - R8
+     - decode had 444 MOS, most of them in kit cells.
+     - Hand-written latches, 320 MOS; the power bench runs the sequencer
+       in d_cosim and the synthesised sequencer alone in a second run.
+     - ``decode_tran``; CI time in the closing note.
+
+5. Review of the Revision
+=========================
+
+The revision was reviewed before it was built (findings 12 to 16 of the
+plan review). The table gives each finding and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - An output common mode of 0.60 V leaves about 0.23 V for the PMOS
+       devices at the +0.25 V edge at 1.08 V; at VDD/2 the folding node
+       must sit near 0.19 V at slow_cold.
+     - serious
+     - Output common mode kept at VDD/2. The OTA that met the edges is
+       not in this version (R4), so the edge gain stays listed.
+     - ``ota_op`` at each edge, every corner and mode.
+   * - 13
+     - With the core's leaf blocks as cells, the array, the top-plate
+       wiring and the output bus stay schematic.
+     - serious
+     - Not built yet: the core is not drawn, and the layout rows are
+       listed.
+     - ``signoff/mdac_core.toml`` once drawn; listed.
+   * - 14
+     - A delay shared by both bootstrap edges holds the plate grounded at
+       turn-on and ties the output low.
+     - serious
+     - Edges timed apart (R2).
+     - ``bootswitch_r``: charge at turn-off, device voltages at fast,
+       turn-on at slow_cold (0.868 ns).
+   * - 15
+     - Inputs at c + 0.3 LSB still let the lost D7 and B8 pass.
+     - minor
+     - Inputs at c + 0.2 LSB (odd) or c + 0.8 LSB (even).
+     - ``tests/test_measure.py``, known-answer case.
+   * - 16
+     - Opening pair B's top plate to zero the output leaves no feedback
+       path after R1.
+     - minor
+     - No zeroing: the output is not zeroed in c9 or c0, and the
+       reversal is its own figure.
+     - ``settle``, rows ``reversal``.

@@ -32,21 +32,23 @@ def conv_inputs():
 # trim
 # ---------------------------------------------------------------------------
 def gain_runner(setting, tag):
-    """measure(codes) for trim.search: one core transient a code, run side by side."""
-    runs = []
+    """measure(codes) for trim.search: one core transient, two cases a code.
 
-    def one_code(code, folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        cases = [(code, vd) for vd in TRIM_INPUTS]
-        record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
-        return pair_gains(core.residues(record, 0, setting["fast"]), core.residues(record, 1, setting["fast"]))
+    One transient serves all the codes of a step, because its first
+    microsecond only settles the core and would be paid again by each."""
+    runs = []
 
     def measure(codes):
         runs.append(codes)
-        base = Path(setting["folder"]) / f"{tag}{len(runs)}"
-        jobs = [lambda code=code: one_code(code, base / f"code{code}") for code in codes]
-        gains = dict(zip(codes, in_parallel(jobs)))
-        for code in codes:
+        cases = [(code, vd) for code in codes for vd in TRIM_INPUTS]
+        folder = Path(setting["folder"]) / f"{tag}{len(runs)}"
+        folder.mkdir(parents=True, exist_ok=True)
+        record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
+        gains = {}
+        for index, code in enumerate(codes):
+            low = core.residues(record, 2 * index, setting["fast"])
+            high = core.residues(record, 2 * index + 1, setting["fast"])
+            gains[code] = pair_gains(low, high)
             print(f"trim code {code}: gain_a {gains[code][0]:.5f} gain_b {gains[code][1]:.5f}", file=sys.stderr)
         return gains
 
@@ -58,6 +60,7 @@ def run_trim(setting):
     print(f"trim_code = {code}")
     print(f"err_before_pct = {trim.worst_error_pct(before):.4f}")
     print(f"err_after_pct = {trim.worst_error_pct(after):.4f}")
+    print(f"pair_diff_pct = {trim.pair_difference_pct(after):.4f}")
     return code
 
 

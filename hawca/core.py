@@ -21,7 +21,8 @@ RECORDED = ["res"]
 
 # The step limit is a twentieth of the clock. At a tenth, runs at slow_cold
 # in low-power mode stopped with "Timestep too small" on vrefp at random
-# points of the frame.
+# points of the frame. A fortieth with trtol 7 ran the low-power decks for
+# over 20 minutes without finishing (doc/design_notes.rst 4.6).
 CORE_STEPS = 20
 
 

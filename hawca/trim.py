@@ -14,6 +14,12 @@ def worst_error_pct(gains):
     return max(error_pct(gain) for gain in gains)
 
 
+def pair_difference_pct(gains):
+    """|G_A - G_B| / 2 in percent, from (gain_a, gain_b)."""
+    gain_a, gain_b = gains
+    return abs(gain_a - gain_b) / 2 * 100
+
+
 def interpolate(gains_low, gains_high, low=0, high=15):
     """Gains of both pairs at every code, straight between two measured codes."""
     table = {}

@@ -15,7 +15,9 @@ xrc   rs   vss  vss  rppd w=1u l=30u b=0
 
 * start-up, released once the core conducts
 xms1  st   vss  vdd  vdd  sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xms2  st   vn   vss  vss  sg13_lv_nmos w=1u    l=1u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* xms2 has eight times the width of the first circuit. At 1 um it could not
+* hold st low against xms1 at ff and ss cold, and xms3 kept feeding the core.
+xms2  st   vn   vss  vss  sg13_lv_nmos w=8u    l=1u  ng=8 as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
 xms3  vpc  st   vn   vss  sg13_lv_nmos w=1u    l=0.5u ng=1 as=0.34p ad=0.34p  ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 import pytest
 
 from hawca.measure import pair_gains
-from hawca.trim import error_pct, interpolate, neighbours, pick, search, worst_error_pct
+from hawca.trim import error_pct, interpolate, neighbours, pair_difference_pct, pick, search, worst_error_pct
 
 UNIT = 0.002      # gain step of one trim unit, relative
 
@@ -37,6 +37,12 @@ def test_error_pct_known():
     assert error_pct(2.0) == 0
     assert error_pct(1.98) == pytest.approx(1.0)
     assert error_pct(2.04) == pytest.approx(2.0)
+
+
+def test_pair_difference_in_both_orders():
+    assert pair_difference_pct((2.004, 1.998)) == pytest.approx(0.3)
+    assert pair_difference_pct((1.998, 2.004)) == pytest.approx(0.3)
+    assert pair_difference_pct((2.0, 2.0)) == 0
 
 
 def test_search_finds_known_code():

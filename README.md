@@ -32,35 +32,38 @@ clocks.
 
 ## 1. Results
 
-The table below gives each row of the specification with its figure at
-typical and its worst figure over the four corners and both modes. Every
-figure comes from the schematic netlists in `signoff run signoff/hawca.toml`
-(the sign-off run of this version), and settle from `signoff sim
-signoff/hawca.toml settle` at each corner after its deck gained a shunt for
-the operating point. No layout is drawn yet. Every row that is not met, or
-not built yet, stands in `signoff/pending`.
+The table below gives each row with its figure at typical in fast mode and
+its worst figure over the four corners and both modes. Every figure is from
+the schematic netlists (no layout is drawn yet), in the sign-off run
+`signoff run signoff/hawca.toml` of this version's working tree. Every row
+that is not met, or not built yet, stands in `signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
 |-----|-------|--------------------|-------|-------|-------|
-| conv, 16 DC inputs after trim | at most 1 code | 0 | 63 | slow_cold, low power | open |
+| conv, 16 DC inputs after trim | at most 1 code | 0 | 2; no figure at slow and fast in low power | slow_cold, fast | open |
 | sine_typ, near-Nyquist sine | at most 1 code | 1 | 1 | typ | met |
-| pm, differential loop | at least 55 deg | 72.6 | 28.9 | slow_cold, fast | open |
-| cm_pm, CM loop | at least 45 deg | 83.9 | 80.1 | fast, low power | met |
-| settle, error 40 ns after a step | at most 2 mV | 0.79 | 1.93 | slow | met |
-| startup | at most 10 us | 0.91 | current 53 % of design | slow_cold | open |
-| power_fast | at most 1.2 mW | 0.727 | | typ | met |
+| pm, differential loop | at least 55 deg | 75.5 | no operating point | slow_cold, low power | open |
+| cm_pm, CM loop | at least 45 deg | 81.2 | no operating point | slow_cold, low power | open |
+| settle, error 40 ns after a step | at most 2 mV | 0.75 | 22.9 | slow_cold | open |
+| startup | at most 10 us | 0.91 | current 78 % of design | slow, fast | open |
+| power_fast | at most 1.2 mW | 0.724 | | typ | met |
 | power_lp | at most 0.2 mW | 0.127 (low power) | | typ | met |
-| gain_err_untrimmed, reported | | 0.26 % | 57.9 % | slow_cold, fast | reported |
-| gain_err_trimmed, reported | | 0.012 % | 20.0 % | slow_cold, fast | reported |
-| conv_sum (project), sum error | at most 1 | 0 | 126 | slow_cold, low power | open |
-| sine_sum (project), sum error | at most 1 | 1 | 1 | typ | met |
+| gain_err_untrimmed, reported | | see run | | | reported |
+| gain_err_trimmed, reported | | 0.040 % | 1.41 % | slow_cold, fast | reported |
+| conv_sum (project) | at most 1 | 1 | 5 | slow_cold, fast | open |
+| sine_sum (project) | at most 1 | 1 | 1 | typ | met |
 | overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
+| reversal (project), hold after a full-scale residue of opposite sign | at most 1 mV | 0.25 | 66.5 | slow_cold, fast | open |
+| device_voltage (project), bootstrap pairs | at most 1.6 V | 1.26 | 1.375 | fast | met |
+| ota_swing_gain (project), worse edge of the swing | at least 54 dB | 49.8 | 18.5 | slow_cold, fast | open |
+| comp_threshold, comp_threshold_lo (project) | within 40 mV | 130 | beyond 150 | slow_cold | open |
+| comp_offset (project), 10 mismatch samples | within 40 mV | 14.0 worst sample | | typ | met |
+| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | see `signoff/pending` | | typ | |
 | dnl, missing_codes, dnl_mismatch, sndr, agree | model | not built | | | open |
 | logic, reset, route, slack | sequencer | not built | | | open |
 
-In low-power mode at typical, conv misses by 12 codes because some
-decisions come out as zero (`doc/design_notes.rst`, 3.7). At slow_cold the
-OTA loses gain and phase margin and the bias runs at half its current.
+`doc/design_notes.rst` section 4 gives the repairs of this version and the
+designs that were tried and not kept, with their figures.
 
 ## 2. Use
 
@@ -99,16 +102,20 @@ benches run the schematic netlists of every block with the sequencer RTL in
 ngspice's d_cosim, except power, which uses the synthesised kit-cell netlist
 of the sequencer.
 
-| Bench     | Kind    | Runs |
-|-----------|---------|------|
-| conv      | command | trim search on the core, then 16 DC inputs at c + 0.3 LSB, as two transients of 8 frames side by side |
-| sine      | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as two transients |
-| overrange | command | inputs of -0.6 V and +0.6 V at code 0 of the trim |
-| trim      | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours |
-| loop      | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2 |
-| settle    | deck    | three steps of the core with real phases, error 40 ns after the switches close |
-| startup   | deck    | bias and OTA from a supply ramp and from a forced zero-current state |
-| power     | command | three whole frames a mode from an operating point, both modes side by side |
+| Bench       | Kind    | Runs |
+|-------------|---------|------|
+| conv        | command | trim search on the core, then 16 DC inputs at c + 0.2 LSB (odd c) or c + 0.8 LSB (even c), as four transients of four frames side by side |
+| sine        | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as four transients |
+| overrange   | command | inputs of -0.6 V and +0.6 V at code 0 of the trim |
+| trim        | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours; also run as ten fixed-seed mismatch samples |
+| loop        | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2 |
+| settle      | deck    | gain-2, mid-rail and unity-hold steps of the core with real phases, error 40 ns after the switches close, and the full-scale reversal between frames |
+| startup     | deck    | bias and OTA from a supply ramp and from a forced zero-current state, against each corner's designed current |
+| power       | command | three whole frames a mode after a dropped one, both modes side by side, and the synthesised sequencer alone |
+| ota_op      | deck    | OTA gain at mid-swing and with both outputs at each edge of the +-0.25 V swing |
+| comp_tran   | deck    | comp_hi, comp_lo and the zero threshold at input common modes of 0.50 V, VDD/2 and 0.66 V, and the decision delay at 5 mV |
+| comp_offset | deck    | the same thresholds at VDD/2 alone, for the ten mismatch samples |
+| bootswitch_r | deck   | bootstrap switch resistance over the signal range, charge drawn at turn-off, device voltages, turn-on time |
 
 Each whole-macro transient starts from an operating point and leads with a
 warm-up frame whose code is dropped.
