@@ -48,7 +48,7 @@ that is not met, or not built yet, stands in `signoff/pending`.
 | startup | at most 10 us | 0.91 | current 78 % of design | slow, fast | open |
 | power_fast | at most 1.2 mW | 0.724 | | typ | met |
 | power_lp | at most 0.2 mW | 0.127 (low power) | | typ | met |
-| gain_err_untrimmed, reported | | see run | | | reported |
+| gain_err_untrimmed, reported | | printed by trim | no figure at slow and fast in low power | | reported |
 | gain_err_trimmed, reported | | 0.040 % | 1.41 % | slow_cold, fast | reported |
 | conv_sum (project) | at most 1 | 1 | 5 | slow_cold, fast | open |
 | sine_sum (project) | at most 1 | 1 | 1 | typ | met |
@@ -58,7 +58,7 @@ that is not met, or not built yet, stands in `signoff/pending`.
 | ota_swing_gain (project), worse edge of the swing | at least 54 dB | 49.8 | 18.5 | slow_cold, fast | open |
 | comp_threshold, comp_threshold_lo (project) | within 40 mV | 130 | beyond 150 | slow_cold | open |
 | comp_offset (project), 10 mismatch samples | within 40 mV | 14.0 worst sample | | typ | met |
-| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | see `signoff/pending` | | typ | |
+| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.191 %, 0.038 % worst of 8 | no figure for 2 samples (solver) | typ | open |
 | dnl, missing_codes, dnl_mismatch, sndr, agree | model | not built | | | open |
 | logic, reset, route, slack | sequencer | not built | | | open |
 
