@@ -273,12 +273,12 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
 
    - First circuit, kept. ``comp_tran``, whose ramps now reach 150 mV
      either side of each ideal threshold so that the error is measured,
-     gives comp_hi at 0.50 V, VDD/2 and 0.66 V: typ 257, 125, 85 mV; slow
-     257, 193, 85 mV; slow_cold 221, 221, 77 mV; fast 259, 79, 79 mV;
-     comp_lo mirrors it within 8 mV. At each corner's own output common
-     mode, VDD/2, the error is 0, 68, 96 and 46 mV, inside the 125 mV that
-     redundancy absorbs but not inside the architecture's 40 mV; at 0.50 V
-     it is up to 134 mV.
+     gives comp_hi at 0.50 V, VDD/2 and 0.66 V: typ 255, 123, 83 mV; slow
+     255, 191, 83 mV; slow_cold beyond 275 mV (no flip on the ramp), 219,
+     75 mV; fast 259, 79, 79 mV; comp_lo mirrors it within 8 mV. At each
+     corner's own output common mode, VDD/2, the error is 2, 66, 94 and
+     46 mV, inside the 125 mV that redundancy absorbs but not inside the
+     architecture's 40 mV; at 0.50 V it is 130 mV or more.
    - A capacitive threshold: the residue is sampled on 61 fF per side
      while the strobe is low; when it rises the plates go to ground and a
      7.6 fF capacitor per side swaps from one reference to the other, so
