@@ -37,8 +37,8 @@ SOLVER_OPTIONS = [
 
 # The XSPICE bridges force trtol down to 1 unless xtrtol is set. A truncation
 # tolerance of 14 (default 7) cut the CPU time of both decks by a quarter
-# with the first OTA, but with the second, whose boosters are loops of their
-# own, whole-macro decks stopped with "Timestep too small" at typ, slow and
+# with the first OTA, but with the booster-pair OTA that was tried and not
+# kept, whose boosters are loops of their own, whole-macro decks stopped with "Timestep too small" at typ, slow and
 # fast; the same decks ran through at 7 (doc/design_notes.rst 4.6). The
 # core deck keeps 14, with which it ran at slow_cold in both modes.
 MACRO_TRTOL = ".option xtrtol=7"
