@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 # conv and sine run two transients side by side, so signoff gets half the cores
 JOBS    ?= $(shell expr $$(nproc) / 2)
 
-.PHONY: all setup build test unit signoff demo mode-change crossings clean
+.PHONY: all setup build layout test unit signoff demo mode-change crossings clean
 
 all: build
 
@@ -19,6 +19,14 @@ setup:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 build: rtl synth
+
+# ---------------------------------------------------------------------------
+# layout of the MDAC core, drawn with the kit's PCells through KLayout
+# ---------------------------------------------------------------------------
+layout: build/gds/mdac_core.gds
+
+build/gds/mdac_core.gds: layout/mdac_core.py
+	$(PYTHON) layout/mdac_core.py
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
