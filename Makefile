@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 # conv and sine run two transients side by side, so signoff gets half the cores
 JOBS    ?= $(shell expr $$(nproc) / 2)
 
-.PHONY: all setup build layout test unit signoff demo mode-change crossings clean
+.PHONY: all setup build layout rules test unit signoff demo mode-change crossings clean
 
 all: build
 
@@ -34,6 +34,9 @@ build/gds/mdac_core.gds: layout/mdac_core.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/mdac_core.gds mdac_core
+
 signoff: build
 	@mkdir -p build; status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -43,7 +46,7 @@ signoff: build
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: build unit signoff
+test: build unit rules signoff
 
 # ---------------------------------------------------------------------------
 # demonstration: one conversion run at typical

@@ -168,11 +168,12 @@ itn   0   bn  dc 0 ac {iinj*polarity}
 
 * Latches start decided, to avoid a metastable guess that fails the operating
 * point. In ph1 the comparators are precharged and hold, in ph2 comp_hi reads
-* low and comp_lo high on a zero output.
-.nodeset v(xcore.xchi.xa)=1.2 v(xcore.xchi.xb)={1.2*(2-ph)} v(xcore.xchi.na)=0 v(xcore.xchi.nb)={1.2*(ph-1)}
-.nodeset v(xcore.ch)=0 v(xcore.ch_b)=1.2
-.nodeset v(xcore.xclo.xa)={1.2*(2-ph)} v(xcore.xclo.xb)=1.2 v(xcore.xclo.na)={1.2*(ph-1)} v(xcore.xclo.nb)=0
-.nodeset v(xcore.cl)=1.2 v(xcore.cl_b)=0
+* low and comp_lo high on a zero output. The levels follow the supply: at
+* 1.2 V on a 1.08 V supply the ph2 states failed at slow_cold in low-power mode.
+.nodeset v(xcore.xchi.xa)={vdd} v(xcore.xchi.xb)={vdd*(2-ph)} v(xcore.xchi.na)=0 v(xcore.xchi.nb)={vdd*(ph-1)}
+.nodeset v(xcore.ch)=0 v(xcore.ch_b)={vdd}
+.nodeset v(xcore.xclo.xa)={vdd*(2-ph)} v(xcore.xclo.xb)={vdd} v(xcore.xclo.na)={vdd*(ph-1)} v(xcore.xclo.nb)=0
+.nodeset v(xcore.cl)={vdd} v(xcore.cl_b)=0
 
 * The bias core starts from near its own levels. Without this the operating
 * point of gain 2 in ph1 failed source stepping at slow_cold.

@@ -369,3 +369,75 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    slow, 22.9 mV at slow_cold and 0.035 mV at fast, and the reversal
    0.25 mV at typ and 66.5 mV at slow_cold in fast mode.
 
+
+4.13 Operating point of the loop bench in low-power mode at slow_cold
+   The ph2 states of ``loop`` failed their operating point at slow_cold in
+   low-power mode, gmin and source stepping both, so pm and cm_pm had no
+   figure there. The latch nodesets of the bench were typed as 1.2 V, above
+   the 1.08 V supply of that corner. With the nodesets at the supply,
+   ``loop`` at typ, slow, slow_cold and fast in both modes gave pm 74.0 to
+   80.3 degrees and cm_pm 79.4 to 83.0 degrees (79.96 and 80.45 degrees at
+   slow_cold in low-power mode).
+
+4.14 Low-power core decks that crawled
+   In the last sign-off run the trim's core deck passed the 20 minute cap in
+   low-power mode at slow and fast, which also stopped conv there. A profile
+   of the deck at slow showed steps of about 0.25 ns from the first unity
+   hold on (4 us), where 50 ns are allowed. Up to then both outputs sat at
+   the supply and the OTA inputs near 0.1 V and -0.12 V. The operating point
+   leaves the CMFB capacitors empty, so cmc starts near ground, and the
+   switched-capacitor CMFB takes about 40 clock periods a time constant to
+   recover (4.4), far longer than the three cycles of settling that the deck
+   gives in low-power mode. The first unity hold then starts from the rails,
+   the folding nodes fall to a few millivolts, the booster gates go below
+   ground, and the solver crawls in that state. Which decks crawled
+   depended on the tolerances, not on the corner: with vntol at 10 uV the
+   deck at slow ran to 4.3 us in 21 s, but the one at typ crawled. The core
+   and whole-macro decks now start from the working point: bench switches
+   hold cmc at vbn, the outputs at vocm and the OTA inputs at vcmi during
+   the operating point and open 1 ns into the transient
+   (``hawca/macro.py``, ``power_on``). The low-power trim then ran in about
+   3.5 minutes at slow and at fast. The untrimmed gains at code 0 moved by
+   up to 0.06 % in fast mode at typ, because the first case no longer
+   follows a recovery from the rails, and pair B's gain at slow_cold in
+   low-power mode went from 2.0020, above the reach of the trim, to 1.9966.
+   The collapse of the folding nodes after a start from the rails is a
+   state that the OTA meets at power-up too; it is left to R4 (4.5).
+
+4.15 Solver failures that follow ngspice's output
+   With the start of 4.14, the trim's second core deck at slow and at
+   slow_cold in fast mode stopped with "Timestep too small" on vrefp. The
+   same deck ran through every time with ngspice's stderr sent apart from
+   its stdout, and stopped every time with the two joined, as the benches
+   run it. A result that depends on where the simulator writes points at
+   its own state, not at the circuit. The earlier failures on vrefp (4.6,
+   and two trim samples of the last sign-off run) may have the same cause,
+   which was not tested. A deck
+   that stops this way is now run once more with a step limit 10 % shorter,
+   and the rerun is reported in the bench's log (``hawca/macro.py``,
+   ``run``). The failing deck at slow ran through on the rerun.
+
+5. Layout of the MDAC Core
+==========================
+
+Only the capacitor array is drawn so far (``layout/mdac_core.py``, ``make
+layout``). Its figures come from the kit's two KLayout DRC decks and from a
+Magic extraction of the array alone, not from the sign-off's extraction.
+
+5.1 Trim units under a TopMetal1 sheet
+   The kit's cmim PCell at 1.58 um draws TopMetal1 1.26 um wide, under the
+   1.64 um of TM1.a, so a trim unit fails DRC on its own. Each trim group
+   carries one TopMetal1 sheet over its units instead. The sheet adds about
+   0.45 fF a unit, so the four bits extract near 4.45, 8.9, 17.5 and
+   34.8 fF against 4, 8, 16 and 32 fF: about 10 % larger steps, still
+   monotonic.
+
+5.2 Top-plate wiring
+   The summing nodes extract about 88 fF each besides their own plates,
+   against the 20 fF that the schematic estimates: 25 fF to the substrate,
+   9 to 15 fF to vss and about 45 fF to the other top plates (tp_a to tn_a
+   20.2 fF, tp_b to tn_b 20.9 fF, tp_a to tp_b 23.3 fF, tn_a to tn_b
+   31.1 fF), mostly in the channels that carry four top-plate tracks side by
+   side. Pairs A and B agree within about 1.5 fF and the p and n sides
+   within about 3 fF. The loop and settle margins must be taken again with
+   these loads before the OTA and switches are drawn.

@@ -104,6 +104,8 @@ def deck(folder, vdd, fast, cases, header, netlist):
         "xana  clk amp_a track unity zthr fast_a fast_b vinp vinn vrefp vrefn",
         "+ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b outp outn qh ql ch cl vdd 0 hawca_analog",
         "",
+        *macro.power_on("xana.", "outp", "outn"),
+        "",
         *macro.SOLVER_OPTIONS,
         macro.CORE_TRTOL,
         f".tran {cycle / 100:.4e} {stop:.6e} 0 {cycle / CORE_STEPS:.4e}",

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import RecordError, read_record, rising_edges, sample
@@ -43,6 +44,28 @@ SOLVER_OPTIONS = [
 # core deck keeps 14, with which it ran at slow_cold in both modes.
 MACRO_TRTOL = ".option xtrtol=7"
 CORE_TRTOL = ".option trtol=14"
+
+
+def power_on(prefix, outp, outn):
+    """Bench switches that start the core at its working point.
+
+    The operating point leaves the CMFB capacitors empty, so cmc starts near
+    ground and both outputs at the supply, and the switched-capacitor CMFB
+    takes tens of clock periods to pull them back (over 20 us in low-power
+    mode). Starting from there, the low-power core decks crawled at slow and
+    fast. These switches hold cmc at vbn, the outputs at vocm and the OTA
+    inputs at vcmi for the operating point, where a settled CMFB holds them,
+    and open 1 ns into the transient."""
+    return [
+        "* power-on state, released at 1 ns",
+        "vini  ini 0 pwl(0 1 1n 1 2n 0)",
+        f"sini1 {prefix}xcore.cmc {prefix}vbn  ini 0 sinit",
+        f"sini2 {outp} {prefix}vocm ini 0 sinit",
+        f"sini3 {outn} {prefix}vocm ini 0 sinit",
+        f"sini4 {prefix}xcore.xp {prefix}vcmi ini 0 sinit",
+        f"sini5 {prefix}xcore.xn {prefix}vcmi ini 0 sinit",
+        ".model sinit sw vt=0.5 vh=0.1 ron=10 roff=1e13",
+    ]
 
 
 def max_step(fast):
@@ -184,6 +207,8 @@ def deck(folder, vdd, fast, inputs, trims, frames, header, netlist, sine=None, c
         *[f"cl{index} dout{index} 0 20f" for index in range(8)],
         "cleoc eoc 0 20f",
         "",
+        *power_on("xdut.xana.", "xdut.outp", "xdut.outn"),
+        "",
         *SOLVER_OPTIONS,
         MACRO_TRTOL,
         f".tran {cycle / 100:.4e} {stop:.6e} 0 {max_step(fast):.4e}",
@@ -273,10 +298,8 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abo
                     r"Unable to open|no such command|Too (few|many) parameters|could not find a valid modelname", re.M)
 
 
-def run(folder, text, name="macro", minutes=20, recorded=None):
-    """Run a deck in its own folder; return the record read back."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def _simulate(folder, name, text, minutes):
+    """One ngspice run of text as folder/name.sp; the failure found, or None."""
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(text)
     log_path = folder / f"{name}.log"
@@ -286,12 +309,40 @@ def run(folder, text, name="macro", minutes=20, recorded=None):
             done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                   timeout=minutes * 60)
         except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck_path} ran over {minutes} minutes") from None
+            return f"{deck_path} ran over {minutes} minutes"
     log_text = log_path.read_text(errors="replace")
     found = ERRORS.search(log_text)
     if done.returncode != 0 or found or "run_done" not in log_text:
         reason = found[0] if found else f"exit code {done.returncode}"
-        raise SimulationError(f"ngspice failed on {deck_path}: {reason}; see {log_path}")
+        return f"ngspice failed on {deck_path}: {reason}; see {log_path}"
+    return None
+
+
+def _shorter_step(text, factor=0.9):
+    """The deck with the step limit of its .tran line scaled by factor."""
+    def scale(match):
+        return f"{match[1]}{float(match[2]) * factor:.4e}"
+    return re.sub(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", scale, text, count=1, flags=re.M)
+
+
+def run(folder, text, name="macro", minutes=20, recorded=None):
+    """Run a deck in its own folder; return the record read back.
+
+    A deck that stops with "Timestep too small" is run once more with a
+    step limit 10 % shorter. Whether such a deck fails depends even on
+    where ngspice's stderr goes (a trim deck at slow failed with stderr
+    joined to stdout and ran through with it apart, each every time), so
+    the failure lies in the simulator's own state, not in the circuit.
+    Both runs stay in the folder, and the rerun is reported."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    failure = _simulate(folder, name, text, minutes)
+    if failure and "Timestep too small" in failure:
+        print(f"{name}.sp stopped on a time step (see {name}.log); rerun as {name}_rerun.sp with a step limit "
+              f"10 % shorter", file=sys.stderr)
+        failure = _simulate(folder, f"{name}_rerun", _shorter_step(text), minutes)
+    if failure:
+        raise SimulationError(failure)
     return read_record(folder / "record.txt", list(recorded or RECORDED))
 
 
