@@ -265,11 +265,11 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    0.248 ns. The boosted gates reach 1.78 to 1.95 V against their bulk,
    above the models' 1.6 V VGB limit, which stays listed.
 
-4.9 Comparator threshold against common mode (R3, fixed on the schematic)
+4.9 Comparator threshold against common mode (R3, open)
    The comparator compares the signal pair at the output common mode with a
    reference pair at the taps of a divider about 0.60 V, so its threshold
    moves with the common mode: 220 mV at 0.54 V and 76 mV at 0.66 V at
-   slow_cold. Four attempts are recorded.
+   slow_cold. Three attempts are recorded.
 
    - First circuit, kept. ``comp_tran``, whose ramps now reach 150 mV
      either side of each ideal threshold so that the error is measured,
@@ -296,36 +296,10 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
      typ and 18 mV at slow_cold, but the reversal in ``settle`` at typ
      stayed at 2.04 mV, so the charge is not the only cause.
 
-   - Separate tails behind level shifters, kept. The common-mode difference
-     between the pairs steered the shared tail current, so each pair now has
-     its own clocked current source. An NMOS pair has no room for such a
-     tail at slow_cold, where a gate at 0.44 V is near its Vgs, so NMOS
-     followers move the signal and both taps down by one Vgs onto PMOS
-     pairs. The OTA outputs see only the follower gates. The pairs charge
-     two nodes from ground, and a StrongARM on those nodes decides once they
-     pass its Vth. A latch whose pull-up gates sat directly on those nodes
-     decided on its own coupling and gave erratic decisions within 6 mV of
-     the threshold, which is why the second stage is a StrongARM.
-     ``comp_tran`` gives comp_hi at 0.50 V, VDD/2 and 0.66 V: typ 119, 123,
-     131 mV; slow 111, 115, 143 mV; slow_cold 115, 119, 135 mV; fast 123,
-     127, 127 mV. comp_lo mirrors it within 1 mV. The delay at 5 mV is
-     1.09, 1.71, 1.64 and 0.79 ns, and the kickback on the inputs is under
-     1.4 mV. ``comp_offset`` holds the ten samples to 32.0 mV. At typ,
-     ``settle`` gives a reversal of 0.036 mV in fast mode and 0.091 mV in
-     low-power mode, and ``trim`` in fast mode gives pair gains of 1.9964
-     and 1.9962 at code 0 and 0.076 % after trim. The bias draws about
-     1.5 uA all the time, and one comparator takes 5.4 uW with a 10 MHz
-     strobe and 2.2 uW with a 1 MHz strobe at typ.
-
-   The fourth circuit replaces the first. The remaining error is largest at
-   0.66 V in the hot and cold slow corners, where the signal tail runs out
-   of headroom. ``comp_tran`` does not step the residue, so a separate
-   transient with full-scale steps between strobes was run at typ and
-   slow: decisions 5 mV either side of the threshold were right. The
-   low-power trim at typ is open. Its core deck did not finish within the
-   20 minutes of a run, and alone it stalls between 4.0 and 5.5 us, in the
-   first trim case, while the same deck with the first comparator runs
-   the whole 19.1 us in 97 s. The cause has not been found.
+   The first comparator stays, because its threshold error is still inside
+   what redundancy absorbs at the common modes the core gives at each
+   corner, while the capacitive one cost a full-scale reversal about one
+   LSB. The row stays listed.
 
 4.10 Mismatch budgets
    Redundancy holds the residue inside +-VREF as long as each threshold
