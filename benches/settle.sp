@@ -86,6 +86,20 @@ vfstb fast_b 0 {(1-fast)*vdd}
 xana  clk amp_a track unity zthr fast_a fast_b vinp vinn vrefp vrefn
 + trim trim trim trim trim_b trim_b trim_b trim_b outp outn qh ql ch cl vdd 0 hawca_analog
 
+* Power-on state. The operating point leaves the CMFB capacitors empty, so
+* both outputs start at the supply, and the CMFB takes tens of clock
+* periods to bring them back (doc/design_notes.rst 4.14). These switches
+* hold cmc at vbn, the outputs at vocm and the OTA inputs at vcmi for the
+* operating point, where a settled CMFB holds them, and open 1 ns into the
+* transient.
+vini  ini 0 pwl(0 1 1n 1 2n 0)
+sini1 xana.xcore.cmc xana.vbn  ini 0 sinit
+sini2 outp           xana.vocm ini 0 sinit
+sini3 outn           xana.vocm ini 0 sinit
+sini4 xana.xcore.xp  xana.vcmi ini 0 sinit
+sini5 xana.xcore.xn  xana.vcmi ini 0 sinit
+.model sinit sw vt=0.5 vh=0.1 ron=10 roff=1e13
+
 * 100 pS from every node to ground lets the operating point converge, as
 * in the whole-macro decks; without it the operating point failed at slow.
 .option rshunt=1e10

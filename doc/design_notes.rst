@@ -220,8 +220,24 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
      run like that cannot be held inside the 20-minute cap of a loaded
      CI machine, so this OTA is not in this version.
 
-   The next attempt starts from the third, with the booster loops checked
-   for stability on their own at every corner in low-power mode.
+   - The booster-pair OTA again (kept on the branch ``ota-booster-pair``,
+     with its bench ``booster_loop``). That bench cuts both cascode gates
+     with the flip-around and CMFB loops closed. It gave the third
+     attempt's booster loops 21 to 38 degrees of margin, crossing at 250 to
+     490 MHz in fast mode, so those boosters rang. With a tail diode for
+     each booster, 17 uA followers and 300 fF on each cascode gate, the
+     booster margin is 62 to 78 degrees at every corner in both modes.
+     ``ota_op`` gives the worse edge at 58.4 dB (slow, fast mode) or more
+     and mid-swing at 62.4 dB or more, with 0.59 mW and 0.080 mW at typ;
+     ``loop`` gives pm 67.9 degrees and cm_pm 73.0 degrees or more; ``conv``
+     at typ gives 1 code in both modes. Not taken into this version,
+     because its corners were run only before the power-on state of 4.14,
+     ``settle`` at slow_cold still started from an unsettled common mode
+     (12.9 mV), and its pair difference at typ was 0.11 to 0.13 % with no
+     mismatch, against the 0.1 % of ``pair_match``.
+
+   The next attempt starts from the fourth, run with the power-on state of
+   4.14 at every corner, with the pair difference brought under 0.1 %.
 
 4.6 Time step collapse with the booster-pair OTA
    With trtol 14 (xtrtol 14 in the whole-macro decks) and the OTA of 4.5,
@@ -296,10 +312,28 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
      typ and 18 mV at slow_cold, but the reversal in ``settle`` at typ
      stayed at 2.04 mV, so the charge is not the only cause.
 
+   - Separate tails behind level shifters (kept on the branch
+     ``comparator-followers``). The common-mode difference between the
+     pairs steered the shared tail current, so each pair gets a clocked
+     current source of its own. An NMOS pair has no room for such a tail at
+     slow_cold, so NMOS source followers of 0.24 uA move the signal and both
+     taps down by one Vgs onto PMOS pairs, which charge two nodes from
+     ground, and a StrongARM on those nodes decides. ``comp_tran`` gave
+     comp_hi at 0.50 V, VDD/2 and 0.66 V of 121, 125, 133 mV at typ, 113,
+     117, 145 mV at slow, 117, 121, 137 mV at slow_cold and 125, 129,
+     129 mV at fast, an error of 18.1 mV at worst, and ``comp_offset`` held
+     the ten samples to 32.0 mV. But ``conv`` at typ in fast mode missed by
+     8 codes (60 for 68) where the first comparator gives 0. The followers
+     fall at about 10 mV/ns, so after a large residue step they may not
+     have reached the residue at the strobe; that was not checked in the
+     core.
+
    The first comparator stays, because its threshold error is still inside
    what redundancy absorbs at the common modes the core gives at each
    corner, while the capacitive one cost a full-scale reversal about one
-   LSB. The row stays listed.
+   LSB and the follower one wrong codes. The row stays listed. The next
+   attempt starts from the fourth, with followers that track a full-scale
+   residue step within a fast ph1 at slow_cold.
 
 4.10 Mismatch budgets
    Redundancy holds the residue inside +-VREF as long as each threshold
