@@ -218,8 +218,10 @@ has the detail.
    * - R3
      - Comparator threshold moves with the input common mode.
      - Open. Two capacitive-threshold comparators held the threshold over
-       0.50 to 0.66 V but cost about one LSB on a full-scale reversal;
-       the first comparator stays (design notes 4.9).
+       0.50 to 0.66 V but cost about one LSB on a full-scale reversal, and
+       a comparator with separate tails behind followers held it within
+       18.1 mV but gave conv at typ 8 codes off; the first comparator stays
+       (design notes 4.9).
      - ``comp_tran`` at each corner's common modes, rows
        ``comp_threshold`` and ``comp_threshold_lo``, listed.
    * - R4
@@ -227,14 +229,16 @@ has the detail.
      - Open. A booster pair referred to a bias replica of the folding node
        held the worse edge at 54.7 dB or more at every corner and mode,
        but the whole-macro decks could not be run with it inside the time
-       cap (design notes 4.5 and 4.6); the first OTA stays.
+       cap (design notes 4.5 and 4.6). The same OTA with stable boosters
+       held 58.4 dB and converted at typ, but has not been run at every
+       corner with the core's power-on state (4.14); the first OTA stays.
      - ``ota_op`` at each edge, row ``ota_swing_gain``, listed.
    * - R5
      - No bench applied a full-scale reversal.
      - ``settle`` applies -0.5 V held by pair B to +0.5 V and back. No
        output zeroing switch: at typ the reversal lands within 0.25 mV of
-       the hold from zero without one; at slow_cold it has not settled at
-       40 ns, which is listed.
+       the hold from zero without one; at slow_cold in fast mode it has
+       not settled at 40 ns (67.2 mV), which is listed.
      - ``settle``, row ``reversal``.
    * - R6
      - ``startup`` held slow_cold to the typical design current.
@@ -279,7 +283,8 @@ plan review). The table gives each finding and its state.
      - With the core's leaf blocks as cells, the array, the top-plate
        wiring and the output bus stay schematic.
      - serious
-     - Not built yet: the core is not drawn, and the layout rows are
+     - Only the capacitor array is drawn, with the project's LU.b and
+       wide-metal check; the rest of the core and the layout rows are
        listed.
      - ``signoff/mdac_core.toml`` once drawn; listed.
    * - 14
