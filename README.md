@@ -37,12 +37,13 @@ its worst figure over the four corners and both modes. Every figure is from
 the schematic netlists (only the capacitor array is drawn). Figures marked
 (b) are from `signoff sim signoff/hawca.toml BENCH` runs of this version, with
 the core started from its working point (design notes 4.14); the others are
-from the sign-off run of the version before. Every row that is not met, or
+from the sign-off run of the version before, and those marked (c) from the
+sign-off run of this version's CI. Every row that is not met, or
 not built yet, stands in `signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
 |-----|-------|--------------------|-------|-------|-------|
-| conv, 16 DC inputs after trim | at most 1 code | 0 (b) | 2 | slow_cold, fast | open |
+| conv, 16 DC inputs after trim | at most 1 code | 0 (c) | 4 (c); 3 in low power | slow_cold, fast | open |
 | sine_typ, near-Nyquist sine | at most 1 code | 1 (b) | 1 | typ | met |
 | pm, differential loop | at least 55 deg | 75.5 (b) | 74.0 | fast, fast | met |
 | cm_pm, CM loop | at least 45 deg | 81.2 (b) | 79.4 | fast, low power | met |
@@ -52,7 +53,7 @@ not built yet, stands in `signoff/pending`.
 | power_lp | at most 0.2 mW | 0.127 (low power) | | typ | met |
 | gain_err_untrimmed, reported | | printed by trim (b) | | | reported |
 | gain_err_trimmed, reported | | 0.041 % (b) | 1.41 % (b) | slow_cold, fast | reported |
-| conv_sum (project) | at most 1 | 1 | 5 | slow_cold, fast | open |
+| conv_sum (project) | at most 1 | 1 (c) | 9 (c) | slow_cold, fast | open |
 | sine_sum (project) | at most 1 | 1 | 1 | typ | met |
 | overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
 | reversal (project), hold after a full-scale residue of opposite sign | at most 1 mV | 0.22 (b) | 67.2 (b) | slow_cold, fast | open |
