@@ -322,7 +322,10 @@ def _shorter_step(text, factor=0.9):
     """The deck with the step limit of its .tran line scaled by factor."""
     def scale(match):
         return f"{match[1]}{float(match[2]) * factor:.4e}"
-    return re.sub(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", scale, text, count=1, flags=re.M)
+    shorter, count = re.subn(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", scale, text, count=1, flags=re.M)
+    if not count:
+        raise SimulationError("the deck has no .tran line with a step limit to shorten")
+    return shorter
 
 
 def run(folder, text, name="macro", minutes=20, recorded=None):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from hawca import core
+from hawca import core, macro
 from hawca.measure import RecordError
 
 CYCLE = 100e-9
@@ -46,3 +46,13 @@ def test_truncated_record_fails():
     record = staircase(levels_for(2))
     with pytest.raises(RecordError):
         core.residues(record, 2, fast=1)
+
+
+def test_rerun_shortens_only_the_step_limit():
+    deck = "* deck\n.tran 1.0000e-09 3.41e-06 0 5.0000e-09\n.end\n"
+    assert ".tran 1.0000e-09 3.41e-06 0 4.5000e-09" in macro._shorter_step(deck)
+
+
+def test_rerun_needs_a_step_limit():
+    with pytest.raises(macro.SimulationError):
+        macro._shorter_step("* deck\n.tran 1n 1u\n.end\n")
