@@ -63,11 +63,16 @@ mode-change: build
 # ---------------------------------------------------------------------------
 # block benches at the crossings of the ranges, recorded in doc/design_review.rst
 # ---------------------------------------------------------------------------
-CROSSING_BENCHES = tgate_r bootswitch_r comp_tran phasegen_tran decode_tran ota_op cmfb_tran bias_op startup loop
+CROSSING_MODED = ota_op cmfb_tran startup loop
+CROSSING_PLAIN = tgate_r bootswitch_r comp_tran phasegen_tran decode_tran bias_op
+CROSSINGS      = ss_cold,ff_hot_low,ss_bcs,ff_wcs
 
+# The benches with a mode take both modes; bias_op steps the mode itself.
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
-	  --at fast=1,0 -j $(JOBS) --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_MODED) --corner $(CROSSINGS) --at fast=1,0 \
+	  -j $(JOBS) --out build/signoff/crossings-moded
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_PLAIN) --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/signoff/crossings-plain
 
 clean:
 	rm -rf build

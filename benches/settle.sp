@@ -102,7 +102,9 @@ sini5 xana.xcore.xn  xana.vcmi ini 0 sinit
 
 * 100 pS from every node to ground lets the operating point converge, as
 * in the whole-macro decks; without it the operating point failed at slow.
-.option rshunt=1e10
+* KLU is their solver too. With the default one the deck stopped with
+* "Timestep too small" on vrefp at slow in fast mode, 25 us in, each time.
+.option rshunt=1e10 klu
 .tran 1n 27.6u 0 20n
 .control
 save v(outp) v(outn) v(xana.ph1) v(vdd)
