@@ -69,10 +69,12 @@ CROSSINGS      = ss_cold,ff_hot_low,ss_bcs,ff_wcs
 
 # The benches with a mode take both modes; bias_op steps the mode itself.
 crossings: build
+	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_MODED) --corner $(CROSSINGS) --at fast=1,0 \
-	  -j $(JOBS) --out build/signoff/crossings-moded
+	  -j $(JOBS) --out build/signoff/crossings-moded || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_PLAIN) --corner $(CROSSINGS) \
-	  -j $(JOBS) --out build/signoff/crossings-plain
+	  -j $(JOBS) --out build/signoff/crossings-plain || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
