@@ -425,6 +425,43 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    and the rerun is reported in the bench's log (``hawca/macro.py``,
    ``run``). The failing deck at slow ran through on the rerun.
 
+4.16 Settle deck stop at slow and KLU
+   ``settle`` at slow in fast mode stopped with "Timestep too small" on
+   vrefp 25.0 us into the deck, where the clock rises in the second
+   reversal, and did so every time. With KLU, the solver of the
+   whole-macro decks, it ran through in 356 s against 383 s for the
+   failing run and gave 0.129 mV and 0.085 mV. Halving the step limit or
+   raising gmin to 1e-11 also ran through, in 431 s and 419 s, with the
+   same figures within 0.003 mV. At slow_cold in fast mode KLU gave 8.95 mV
+   and 67.18 mV against 8.81 mV and 67.2 mV without it. The deck now uses
+   KLU.
+
+4.17 Pair B's trim gain follows the case before it at slow_cold
+   The trim deck at slow_cold in fast mode gives pair B a gain that is not
+   monotonic in the code. The first case of the second core deck reads
+   1.985 to 1.988 and the two after it 1.945 to 1.955, whichever codes they
+   carry, while pair A's gain rises by 0.004 a code throughout. The same
+   held with 0.3 us, 1 us and 3 us of settling before the first case
+   (trim bench, scratch runs with SETTLE_TIME changed), so the core's start
+   is not the cause. Each case after the first follows a gain-2 residue
+   held by pair B, and at slow_cold the full-scale reversal has not
+   settled at 40 ns (67 mV, row reversal). The likely cause is that
+   settling, which leaves pair B's gain about 1.5 % apart with the history
+   of its plates; it has not been tested apart. If so, the 1.41 % left
+   after trim and conv's 4 codes there share it with the reversal, and
+   the trim units are not at fault. No change is made for it here.
+
+4.18 Tolerances of the whole-macro deck
+   The xtrtol 14 saving of the review was measured with the first circuit.
+   On this circuit one conv transient at typ in fast mode (four frames) took
+   211 s with xtrtol 7 and 266 s with 14. At slow_cold in fast mode xtrtol
+   14 gave the same codes as 7, but the residues moved by 1 to 2 mV from
+   r1 on, where the output is still moving at the sample. Run side by side
+   with the deck as it is, vntol 1e-5 with abstol 1e-10 took 234 s against
+   241 s. Half the step limit (291 s) and no KLU (327 s) ran under other
+   load and were not paired. None is taken. Without the warm-up frame
+   the first frame's r0 moved by 0.18 mV at typ, so the warm-up stays.
+
 5. Layout of the MDAC Core
 ==========================
 

@@ -34,8 +34,8 @@ not exist yet, the table says so, and the part is on ``signoff/pending``.
        passes VCM. The input, output and flip switches get a bootstrapped NMOS
        gate (``bootswitch``). C1 of pair B stays on the output.
      - ``tgate_r`` and ``bootswitch_r`` block benches; ``conv`` and
-       ``settle`` at slow_cold in CI. The crossings run outside CI is not
-       made yet.
+       ``settle`` at slow_cold in CI, and ``make crossings`` outside CI
+       (section 6).
    * - 2
      - FAST and CLK change together in mid-frame. The frame finishes at one
        eighth of the OTA current and still raises EOC.
@@ -306,3 +306,127 @@ plan review). The table gives each finding and its state.
      - No zeroing: the output is not zeroed in c9 or c0, and the
        reversal is its own figure.
      - ``settle``, rows ``reversal``.
+
+6. Crossings of the Ranges
+==========================
+
+The block benches were run on their schematics at four crossings of the
+supply, temperature, process and passive ranges with ``make crossings``
+(``signoff sim benches/crossings.toml``, outside CI), on the version with
+the first OTA. ss_cold has the settings of slow_cold and repeats it;
+ff_hot_low is fast devices at 1.08 V and 85 C, ss_bcs slow devices with
+fast passives, ff_wcs fast devices with slow passives at 1.32 V and 85 C.
+
+The table gives the figures of that run. Where a figure has a row in the
+sign-off, the limit is in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - Limit or note
+   * - ``tgate_r`` worst resistance (Ohm)
+     - 7600
+     - 1192
+     - 7600
+     - 690
+     - plain gates pass no mid-rail signal
+   * - ``bootswitch_r`` vpair_max_v (V)
+     - 1.163
+     - 1.131
+     - 1.163
+     - 1.367
+     - 1.6 (device_voltage)
+   * - ``bootswitch_r`` vbulk_max_v (V)
+     - 1.80
+     - 1.74
+     - 1.78
+     - 1.97
+     - listed (bootswitch_gate_bulk)
+   * - ``bootswitch_r`` turn-on (ns)
+     - 0.868
+     - 0.345
+     - 0.842
+     - 0.263
+     -
+   * - ``comp_tran`` comp_hi threshold error (mV)
+     - 874
+     - 106
+     - 874
+     - 102
+     - 40; 874 means no flip within 150 mV at 0.50 V (R3, listed)
+   * - ``comp_tran`` delay at 5 mV (ns)
+     - 0.863
+     - 0.381
+     - 0.801
+     - 0.289
+     - 2
+   * - ``phasegen_tran`` ph1 to ph2 gap (ns)
+     - 1.43
+     - 1.14
+     - 1.42
+     - 0.86
+     -
+   * - ``decode_tran`` errors and gap glitches
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     -
+   * - ``bias_op`` OTA current, fast and low power (uA)
+     - 269, 36.6
+     - 591, 97.3
+     - 327, 44.4
+     - 595, 97.6
+     -
+   * - ``ota_op`` mid-swing gain, fast and low power (dB)
+     - 60.8, 65.1
+     - 52.1, 51.0
+     - 61.0, 65.9
+     - 54.5, 52.7
+     - 60 budget
+   * - ``ota_op`` worse-edge gain, fast and low power (dB)
+     - 18.5, 34.9
+     - 30.2, 47.8
+     - 18.5, 29.4
+     - 44.3, 49.6
+     - 54 (ota_swing_gain, R4, listed)
+   * - ``cmfb_tran`` common-mode error, fast and low power (mV)
+     - -5.9, -8.2
+     - 21.0, 6.9
+     - -4.6, -7.9
+     - 21.6, 7.2
+     -
+   * - ``startup`` current against design, fast and low power
+     - 0.90, 0.98
+     - 1.08, 1.42
+     - 1.09, 1.19
+     - 1.33, 1.75
+     - 0.8; the design row is picked by supply and temperature
+   * - ``loop`` pm, fast and low power (deg)
+     - 75.9, 80.0
+     - 72.1, 78.0
+     - no value, 79.4
+     - 72.1, 76.8
+     - 55
+   * - ``loop`` cm_pm, fast and low power (deg)
+     - 81.4, 80.4
+     - 82.8, 81.0
+     - no value, 81.0
+     - 80.2, 79.5
+     - 45
+
+Three results need action beyond the listed rows. At ss_bcs in fast mode
+the operating point of the fourth loop state (gain 2 in ph2) did not
+converge, so ``loop`` gave no margin there; it converged at slow_cold with
+the same devices and slow passives. At ff_hot_low the first OTA loses its
+gain at the positive edge (30.2 dB) and at mid-swing (52.1 dB), the
+opposite edge from the slow corners; its cause has not been traced. The
+start-up figures at the crossings are read against the design current of
+the corner whose supply and temperature they share, so only the check
+against a zero-current state holds there.
