@@ -23,9 +23,11 @@ build: rtl synth
 # ---------------------------------------------------------------------------
 # layout of the MDAC core, drawn with the kit's PCells through KLayout
 # ---------------------------------------------------------------------------
+LAYOUT_CELLS = mdac_core tgate bootswitch cmfb
+
 layout: build/gds/mdac_core.gds
 
-build/gds/mdac_core.gds: layout/mdac_core.py
+build/gds/mdac_core.gds: layout/mdac_core.py spice/tgate.spice spice/bootswitch.spice spice/cmfb.spice
 	$(PYTHON) layout/mdac_core.py
 
 # ---------------------------------------------------------------------------
@@ -35,7 +37,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/mdac_core.gds mdac_core
+	@for cell in $(LAYOUT_CELLS); do echo "--- $$cell"; $(PYTHON) layout/rules.py build/gds/mdac_core.gds $$cell || exit 1; done
 
 signoff: build
 	@mkdir -p build; status=0; for config in signoff/*.toml; do \

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# mdac_core.py : drawn MDAC core, capacitor array of pairs A and B
+# mdac_core.py : drawn MDAC core, capacitor array and switch cells
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -8,10 +8,20 @@ from pathlib import Path
 import klayout.db as db
 
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-OUTPUT     = Path(__file__).resolve().parent.parent / "build/gds/mdac_core.gds"
+ROOT       = Path(__file__).resolve().parent.parent
+OUTPUT     = ROOT / "build/gds/mdac_core.gds"
 
 # layers (sg13g2.lyp)
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+METAL1    = (8, 0)
+METAL2    = (10, 0)
+PSD       = (14, 0)
+VIA1      = (19, 0)
+VIA2      = (29, 0)
 METAL3    = (30, 0)
+NWELL     = (31, 0)
 VIA3      = (49, 0)
 METAL4    = (50, 0)
 VIA4      = (66, 0)
@@ -20,7 +30,7 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPVIA2   = (133, 0)
 TOPMETAL2 = (134, 0)
-TEXT      = {METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
+TEXT      = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
 
 # units (um)
 LARGE   = 18.21
@@ -56,6 +66,62 @@ TRIM_PLAN  = ["3 3 2 3 3",
 TRIM_SIDES = ["p_a", "p_b", "n_b", "n_a"]     # under columns 0 to 3
 SHEET      = 0.2          # TopMetal1 sheet beyond the trim MIMs
 
+# switch cells: one row of MOS under a channel of Metal3 tracks, MIMs beside it
+# A device reads name, kind, w, l, ng, drain, gate, source and bulk as in the
+# schematic. Each change of kind or bulk along the row starts a group with its
+# own tie strip. Tracks are listed from the bottom, and nets that share one lie
+# on opposite sides of the cell.
+TGATE = ["xn  n 5   0.13 2  a    en   b    vss",
+         "xp  p 4   0.13 2  a    en_b b    vdd"]
+TGATE_TRACKS = ["vss", "en", "a", "b", "en_b", "vdd"]
+
+BOOTSWITCH = ["xan     n 0.5 0.13 1  x    en   vss  vss",
+              "xbn     n 2   0.13 1  y    x    vss  vss",
+              "xcn     n 1   0.13 1  hold y    vss  vss",
+              "xoffb   n 2   0.13 1  low  en_b vss  vss",
+              "xoff    n 1   0.13 1  mid  hold low  vss",
+              "xap     p 1   0.13 1  x    en   vdd  vdd",
+              "xbp     p 1   0.13 1  y    x    vdd  vdd",
+              "xcp     p 0.7 0.13 1  hold y    vdd  vdd",
+              "xhold   p 1   0.13 1  mid  hold vdd  vdd",
+              "xholdb  p 1   0.13 1  mid  en_b vdd  vdd",
+              "xpu     p 2   0.13 1  pg   mid  vdd  vdd",
+              "xsp     p 8   0.13 2  cbot hold sig  vdd",
+              "xsn     n 4   0.13 1  cbot y    sig  vss",
+              "xbot    n 4   0.13 1  cbot hold vss  vss",
+              "xkick   n 1   0.13 1  pg   en   cbot vss",
+              "xfollow n 1   0.13 1  pg   gate cbot vss",
+              "xcasc   n 2   0.4  1  gate vdd  mid  vss",
+              "xtop    p 3   0.13 1  gate pg   ctop ctop",
+              "xch     p 2   0.4  1  vdd  gate ctop ctop"]
+BOOTSWITCH_TRACKS = ["gate", "cbot", "ctop", "sig", "pg", "hold", "mid", "low", "x", "y",
+                     "en", "en_b", "vss", "vdd"]
+BOOST = (16, "ctop", "cbot")       # side, top plate, bottom plate
+
+# p half only, the n half is its mirror image
+CMFB = ["xm2   p 1   0.13 1  rtp  ph1_b outp vdd",
+        "xm8   p 1   0.13 1  rtp  ph2_b vocm vdd",
+        "xm1   n 0.5 0.13 1  rtp  ph1   outp vss",
+        "xm7   n 0.5 0.13 1  rtp  ph2   vocm vss",
+        "xm11  n 0.5 0.13 1  rbp  ph2   vbn  vss",
+        "xm5   n 0.5 0.13 1  rbp  ph1   cmc  vss"]
+CMFB_MIRROR = {"outp": "outn", "rtp": "rtn", "rbp": "rbn"}
+CMFB_TRACKS = ["vss", "ph1", "ph2", "vbn", "vocm", "cmc", "outp outn", "rbp rbn", "rtp rtn",
+               "ph1_b", "ph2_b", "vdd"]
+CMFB_CAPS = [(10, "outp", "cmc"), (5.8, "rtp", "rbp")]   # from the row outwards
+
+# row and channel (um)
+SAME_GAP    = 0.8          # Activ to Activ inside a group
+GROUP_GAP   = 2.4          # across a change of group, for the well edges
+GATE_X      = 0.45         # gate riser left of its device
+TIE_X       = 0.9          # tie riser left of its group
+TIE_Y       = (-1.3, -0.9)
+CHANNEL     = 0.8          # top of the tallest device to the first track
+TRACK_PITCH = 0.5
+ISLAND      = 2.4          # Metal5 under the top-plate tab
+ISLAND_GAP  = 1.0          # island to its own bottom plate
+CAP_GAP     = 1.5          # Metal5 between capacitors, and row to island
+
 
 # ---------------------------------------------------------------------------
 # drawing helpers
@@ -89,21 +155,25 @@ def box_region(layout, x1, y1, x2, y2):
 # ---------------------------------------------------------------------------
 # unit capacitors
 # ---------------------------------------------------------------------------
-def unit_cells(layout):
-    """The kit's cmim PCell at both sizes, made one at a time and kept as static cells."""
-    sys.dont_write_bytecode = True
-    sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+def kit_cell(layout, pcell, name, parameters):
+    """One of the kit's PCells, made on its own and kept as a static cell."""
+    if layout.has_cell(name):
+        return layout.cell(name)
+    if "sg13g2_pycell_lib" not in sys.modules:
+        sys.dont_write_bytecode = True
+        sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    variant = layout.create_cell(pcell, "SG13_dev", parameters)
+    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+    layout.delete_cell(variant.cell_index())
+    static.name = name
+    return static
 
-    cells = {}
-    for name, side in (("cmim_large", LARGE), ("cmim_trim", TRIM)):
-        size = f"{side}u"
-        variant = layout.create_cell("cmim", "SG13_dev", {"w": size, "l": size})
-        static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
-        layout.delete_cell(variant.cell_index())
-        static.name = name
-        cells[name] = static
-    return cells
+
+def unit_cells(layout):
+    """The kit's cmim PCell at both sizes."""
+    return {name: kit_cell(layout, "cmim", name, {"w": f"{side}u", "l": f"{side}u"})
+            for name, side in (("cmim_large", LARGE), ("cmim_trim", TRIM))}
 
 
 def place(top, unit, x, y):
@@ -297,6 +367,181 @@ def tie_rings(top, rings):
 
 
 # ---------------------------------------------------------------------------
+# switch cells: row of devices
+# ---------------------------------------------------------------------------
+def mos_cell(layout, kind, w, l, fingers):
+    name = f"{kind}mos_{w}_{l}_{fingers}".replace(".", "p")
+    return kit_cell(layout, f"{kind}mos", name, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)})
+
+
+def boxes(cell, layer):
+    """Merged shapes of one layer of a cell, in um, from left to right."""
+    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
+def row(layout, name, devices):
+    """Devices side by side, gate straps and tie strips below. Returns the cell and its pins as (net, x, y)."""
+    cell = layout.create_cell(name)
+    pins, groups, x = [], [], 0.0
+    for line in devices:
+        _, kind, w, l, fingers, drain, gate, source, bulk = line.split()
+        unit = mos_cell(layout, kind, float(w), float(l), int(fingers))
+        activ = boxes(unit, ACTIV)[0]
+        if groups and groups[-1][:2] == [kind, bulk]:
+            x += SAME_GAP
+        else:
+            x += GROUP_GAP if groups else TIE_X + 0.5
+            groups.append([kind, bulk, x, x, 0.0])
+        place(cell, unit, x, 0)
+
+        # source and drain stripes alternate, each with a Via1 pad at its top
+        for index, stripe in enumerate(boxes(unit, METAL1)):
+            centre = x + stripe.center().x
+            rect(cell, METAL1, centre - 0.105, stripe.top - 0.29, centre + 0.105, stripe.top)
+            pins.append((drain if index % 2 else source, centre, stripe.top - 0.145))
+
+        # poly strap under the fingers, contacted left of the device
+        strap = x - GATE_X
+        rect(cell, GATPOLY, strap - 0.15, -0.51, x + boxes(unit, GATPOLY)[-1].right, -0.16)
+        vias(cell, CONT, strap, -0.36, 0.16, 0)
+        rect(cell, METAL1, strap - 0.2, -0.49, strap + 0.2, -0.23)
+        pins.append((gate, strap, -0.36))
+
+        x += activ.width()
+        groups[-1][3:] = [x, max(groups[-1][4], activ.height())]
+
+    for kind, bulk, left, right, height in groups:
+        tie(cell, kind, left - TIE_X - 0.25, right + 0.2, height)
+        pins.append((bulk, left - TIE_X, sum(TIE_Y) / 2))
+    return cell, pins
+
+
+def tie(cell, kind, left, right, height):
+    """Contacted strip under a group: a substrate tie, or a well tie inside the group's NWell."""
+    low, high = TIE_Y
+    rect(cell, ACTIV, left, low, right, high)
+    rect(cell, METAL1, left, low, right, high)
+    for k in range(int((right - left - 0.35) / 0.36) + 1):
+        vias(cell, CONT, left + 0.2 + k * 0.36, (low + high) / 2, 0.16, 0)
+    if kind == "n":
+        rect(cell, PSD, left - 0.1, low - 0.1, right + 0.1, high + 0.1)
+    else:
+        rect(cell, NWELL, left - 0.31, low - 0.31, right + 0.31, height + 0.31)
+
+
+# ---------------------------------------------------------------------------
+# switch cells: channel and capacitors
+# ---------------------------------------------------------------------------
+def track_heights(tracks, bottom):
+    return {net: bottom + index * TRACK_PITCH for index, line in enumerate(tracks) for net in line.split()}
+
+
+def capacitor(cell, size, x, top, bottom, heights, side):
+    """cap_cmim with its MIM's left edge at x, centred on its two tracks. The top plate reaches
+    a Metal5 island on the side given (-1 left, 1 right). Returns the stacks as (net, x)."""
+    layout = cell.layout()
+    y = (heights[top] + heights[bottom] - size) / 2
+    place(cell, kit_cell(layout, "cmim", f"cmim_{size}".replace(".", "p"), {"w": f"{size}u", "l": f"{size}u"}), x, y)
+
+    edge = x if side < 0 else x + size
+    island = edge + side * (BOTTOM + ISLAND_GAP + ISLAND / 2)
+    level = heights[top]
+    rect(cell, METAL5, island - ISLAND / 2, level - ISLAND / 2, island + ISLAND / 2, level + ISLAND / 2)
+    rect(cell, TOPMETAL1, island + side * ISLAND / 2, level - ISLAND / 2, edge - side * 1.0, level + ISLAND / 2)
+    vias(cell, TOPVIA1, island, level, 0.42, 0.84, 2, 2)
+    plate = edge - side * 1.0
+    return [(top, island), (bottom, plate)]
+
+
+def caps_outward(cell, caps, start, direction, heights):
+    """Capacitors in a line from start, islands facing the row. Returns the stacks and the far edge."""
+    stacks, edge = [], start
+    for size, top, bottom in caps:
+        near = edge + direction * (ISLAND + ISLAND_GAP + BOTTOM)
+        x = near if direction > 0 else near - size
+        stacks += capacitor(cell, size, x, top, bottom, heights, -direction)
+        edge = near + direction * (size + BOTTOM + CAP_GAP)
+    return stacks, edge
+
+
+def channel(cell, pins, stacks, heights, ports):
+    """Metal2 risers from the pins and Metal4 stacks from above onto one Metal3 track a net."""
+    spans = {}
+    for net, x, y in pins:
+        level = heights[net]
+        vias(cell, VIA1, x, y, 0.19, 0)
+        rect(cell, METAL2, x - 0.1, y - 0.145, x + 0.1, level + 0.145)
+        vias(cell, VIA2, x, level, 0.19, 0)
+        spans.setdefault(net, []).append(x)
+    for net, x in stacks:
+        level = heights[net]
+        vias(cell, VIA3, x, level, 0.19, 0)
+        rect(cell, METAL4, x - 0.3, level - 0.3, x + 0.3, level + 0.3)
+        vias(cell, VIA4, x, level, 0.19, 0)
+        spans.setdefault(net, []).append(x)
+
+    for net, reach in spans.items():
+        left, right = min(reach) - 0.2, max(max(reach) + 0.2, min(reach) + 1.0)
+        rect(cell, METAL3, left, heights[net] - 0.12, right, heights[net] + 0.12)
+        if net in ports:
+            label(cell, METAL3, net, left + 0.1, heights[net])
+
+
+def row_top(pins):
+    return max(y for _, _, y in pins) + 0.145 + CHANNEL
+
+
+def ports(name):
+    """Pins of the subcircuit in spice/NAME.spice, to be labelled on their tracks."""
+    for line in (ROOT / f"spice/{name}.spice").read_text().splitlines():
+        if line.lower().startswith(f".subckt {name} "):
+            return line.split()[2:]
+    raise ValueError(f"spice/{name}.spice has no .subckt {name}")
+
+
+# ---------------------------------------------------------------------------
+# switch cells
+# ---------------------------------------------------------------------------
+def tgate(layout):
+    cell = layout.create_cell("tgate")
+    devices, pins = row(layout, "tgate_row", TGATE)
+    place(cell, devices, 0, 0)
+    channel(cell, pins, [], track_heights(TGATE_TRACKS, row_top(pins)), ports("tgate"))
+    return cell
+
+
+def bootswitch(layout):
+    """The boost capacitor sits right of the row, next to xtop and xch on ctop."""
+    cell = layout.create_cell("bootswitch")
+    devices, pins = row(layout, "bootswitch_row", BOOTSWITCH)
+    place(cell, devices, 0, 0)
+    heights = track_heights(BOOTSWITCH_TRACKS, row_top(pins))
+    stacks, _ = caps_outward(cell, [BOOST], devices.dbbox().right + CAP_GAP, 1, heights)
+    channel(cell, pins, stacks, heights, ports("bootswitch"))
+    return cell
+
+
+def cmfb(layout):
+    """p half on the left, its mirror image on the right, capacitors outside both."""
+    cell = layout.create_cell("cmfb")
+    half, pins = row(layout, "cmfb_half", CMFB)
+    box = half.dbbox()
+    axis = box.right + 0.2
+    mirror = db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))
+    place(cell, half, 0, 0)
+    cell.insert(db.DCellInstArray(half.cell_index(), mirror))
+    pins += [(CMFB_MIRROR.get(net, net), 2 * axis - x, y) for net, x, y in pins]
+
+    heights = track_heights(CMFB_TRACKS, row_top(pins))
+    mirrored = [(size, CMFB_MIRROR.get(top, top), CMFB_MIRROR.get(bottom, bottom)) for size, top, bottom in CMFB_CAPS]
+    left, _ = caps_outward(cell, CMFB_CAPS, box.left - CAP_GAP, -1, heights)
+    right, _ = caps_outward(cell, mirrored, 2 * axis - box.left + CAP_GAP, 1, heights)
+    channel(cell, pins, left + right, heights, ports("cmfb"))
+    return cell
+
+
+# ---------------------------------------------------------------------------
 # build
 # ---------------------------------------------------------------------------
 def main():
@@ -311,10 +556,12 @@ def main():
     rings = [trim_group(top, units["cmim_trim"], (column + 1) * PITCH_X + LARGE / 2, suffix)
              for column, suffix in enumerate(TRIM_SIDES)]
     tie_rings(top, rings)
+    cells = [top] + [draw(layout) for draw in (tgate, bootswitch, cmfb)]
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    print(f"{OUTPUT}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    for cell in cells:
+        print(f"{OUTPUT}: {cell.name} {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
 
 
 if __name__ == "__main__":
