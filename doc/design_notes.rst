@@ -59,7 +59,7 @@ is the second circuit.
    pole-zero doublet from the boosted cascodes may also play a part.
 
 2. Switches, Comparator and Decode
-=================================
+==================================
 
 2.1 Bootstrap boost of only 0.8 V
    The pull-up PMOS of the boost control node had its pins in the wrong
@@ -428,9 +428,13 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
 5. Layout of the MDAC Core
 ==========================
 
-Only the capacitor array is drawn so far (``layout/mdac_core.py``, ``make
-layout``). Its figures come from the kit's two KLayout DRC decks and from a
-Magic extraction of the array alone, not from the sign-off's extraction.
+The capacitor array and the leaf cells of the switches and the CMFB are
+drawn by ``layout/mdac_core.py`` (``make layout``). Each leaf cell is a top
+cell of its own in ``build/gds/mdac_core.gds``, beside mdac_core, which
+still holds the array alone. The OTA is not drawn yet. The figures come
+from the kit's two KLayout DRC decks (``ihp-sg13g2.drc`` and
+``sg13g2_maximal.drc``, on one thread) and from a Magic extraction of each
+cell alone, not from the sign-off's extraction of the whole core.
 
 5.1 Trim units under a TopMetal1 sheet
    The kit's cmim PCell at 1.58 um draws TopMetal1 1.26 um wide, under the
@@ -449,3 +453,57 @@ Magic extraction of the array alone, not from the sign-off's extraction.
    side. Pairs A and B agree within about 1.5 fF and the p and n sides
    within about 3 fF. The loop and settle margins must be taken again with
    these loads before the OTA and switches are drawn.
+
+5.3 Switch cells
+   Each leaf cell is one row of the kit's MOS PCells under a channel of
+   Metal3 tracks, one track a net. Every source, drain, gate and tie rises
+   on its own Metal2 line to its track, and the ports are labelled on their
+   tracks with the schematic's pin names. A tie strip runs under every
+   group of one kind and bulk, so every N+ area lies within 5 um of a
+   substrate tie. The MIMs sit beside the channel. Each cell gave zero
+   violations in both decks and matched its schematic in netgen through
+   ``signoff extract``. The cells measure as follows.
+
+   ==========  =============  ===  ==============================
+   Cell        Size (um)      MOS  MIM
+   ==========  =============  ===  ==============================
+   tgate       6.80 x 7.56    2    none
+   bootswitch  59.50 x 17.20  19   one 16 um square
+   cmfb        80.84 x 11.76  12   two 10 um and two 5.8 um squares
+   ==========  =============  ===  ==============================
+
+5.4 Gate contacts beside the device
+   The kit's MOS PCell draws no gate contact, and at 0.13 um length its
+   source and drain stripes are 0.51 um apart, too close for a Metal2 riser
+   between them. Each gate is strapped in poly under its device and
+   contacted 0.45 um to its left, where the riser has room.
+
+5.5 Via1 pads on the PCell's stripes
+   The PCell's Metal1 stripes are 0.16 um wide, narrower than a Via1 with
+   its enclosure (V1.c, V1.c1). Each stripe gets a 0.21 um by 0.29 um pad
+   at its top end for its riser. A track that serves a single pin is drawn
+   1 um long to meet the Metal3 minimum area.
+
+5.6 MIM plates
+   A top plate is brought out as the array's dummies are: a TopMetal1 tab
+   crosses the edge of the MIM to a Metal5 island 1 um from the bottom
+   plate, and a Via4 and Via3 stack takes the island down to its track.
+   The bottom plate is taken down the same way under the MIM.
+
+5.7 Bootstrap switch
+   The boost capacitor sits at the end of the row beside xtop and xch,
+   whose own NWell is tied to ctop, and the devices on gate and cbot are
+   grouped next to them. xsp and xsn sit side by side on a 4.1 um sig
+   track. Magic gives 5.8 fF of wiring on gate, 10.3 fF on ctop and 16.1 fF
+   on cbot inside the cell. The schematic's xcw (10 fF, the gate's wire to
+   the tgates) is an ideal element. ``signoff extract`` leaves it out of the
+   match, but the lvs check of ``signoff run`` refuses the schematic for
+   it, so it must go once the core is drawn, as must the cparasitic loads
+   of ``mdac_pair``.
+
+5.8 Mirrored CMFB
+   The n half is the mirror image of the p half, capacitors included, and
+   each p net shares its track with its n twin. The halves extract the same
+   wiring: 9.4 fF on outp and on outn, 15.0 fF on rtp and on rtn, and
+   12.5 fF on rbp and on rbn. cmc, which spans both halves, carries
+   18.8 fF.
