@@ -273,6 +273,7 @@ def top_plates(top, sites):
     for net, (low, high) in rows.items():
         rect(top, TOPMETAL1, min(reach) - TRACK / 2, low, max(reach) + TRACK / 2, high)
         label(top, TOPMETAL1, net, min(reach), (low + high) / 2)
+    return max(reach) + TRACK / 2
 
 
 # ---------------------------------------------------------------------------
@@ -466,7 +467,8 @@ def caps_outward(cell, caps, start, direction, heights):
 
 
 def channel(cell, pins, stacks, heights, ports):
-    """Metal2 risers from the pins and Metal4 stacks from above onto one Metal3 track a net."""
+    """Metal2 risers from the pins and Metal4 stacks from above onto one Metal3 track a net.
+    Returns {net: (x1, x2)} of the tracks."""
     spans = {}
     for net, x, y in pins:
         level = heights[net]
@@ -481,11 +483,14 @@ def channel(cell, pins, stacks, heights, ports):
         vias(cell, VIA4, x, level, 0.19, 0)
         spans.setdefault(net, []).append(x)
 
+    extents = {}
     for net, reach in spans.items():
         left, right = min(reach) - 0.2, max(max(reach) + 0.2, min(reach) + 1.0)
         rect(cell, METAL3, left, heights[net] - 0.12, right, heights[net] + 0.12)
         if net in ports:
             label(cell, METAL3, net, left + 0.1, heights[net])
+        extents[net] = (left, right)
+    return extents
 
 
 def row_top(pins):
@@ -518,8 +523,8 @@ def bootswitch(layout):
     place(cell, devices, 0, 0)
     heights = track_heights(BOOTSWITCH_TRACKS, row_top(pins))
     stacks, _ = caps_outward(cell, [BOOST], devices.dbbox().right + CAP_GAP, 1, heights)
-    channel(cell, pins, stacks, heights, ports("bootswitch"))
-    return cell
+    extents = channel(cell, pins, stacks, heights, ports("bootswitch"))
+    return cell, heights, extents
 
 
 def cmfb(layout):
@@ -537,8 +542,473 @@ def cmfb(layout):
     mirrored = [(size, CMFB_MIRROR.get(top, top), CMFB_MIRROR.get(bottom, bottom)) for size, top, bottom in CMFB_CAPS]
     left, _ = caps_outward(cell, CMFB_CAPS, box.left - CAP_GAP, -1, heights)
     right, _ = caps_outward(cell, mirrored, 2 * axis - box.left + CAP_GAP, 1, heights)
-    channel(cell, pins, left + right, heights, ports("cmfb"))
-    return cell
+    extents = channel(cell, pins, left + right, heights, ports("cmfb"))
+    return cell, heights, extents, axis
+
+
+# ---------------------------------------------------------------------------
+# pair, trim and summing-node switches
+# ---------------------------------------------------------------------------
+# Tgates read name, a, b, en and en_b, and are drawn as the two devices of TGATE
+# inside the row, so that every pin rises straight into the cell's channel.
+PAIR_TGATES = ["xs1o  outp b1p  c1g_p  c1o_b",
+               "xs1i  vinp b1p  ving_p vin_b",
+               "xs2ao outp b2ap c2g_p  c2o_b",
+               "xs2ai vinp b2ap ving_p vin_b",
+               "xs2bo outp b2bp c2g_p  c2o_b",
+               "xs2bi vinp b2bp ving_p vin_b",
+               "xsto  outp btp  c2g_p  c2o_b",
+               "xsti  vinp btp  ving_p vin_b"]
+PAIR_SWITCHES = ["xs2ar p 8 0.13 1  b2ap h1_b vrefp vdd",
+                 "xs2br p 8 0.13 1  b2bp l1_b vrefp vdd",
+                 "xs2an n 4 0.13 1  b2ap h0   vrefn vss",
+                 "xs2bn n 4 0.13 1  b2bp l0   vrefn vss"]
+PAIR_MIRROR = {"outp": "outn", "vinp": "vinn", "b1p": "b1n", "b2ap": "b2an", "b2bp": "b2bn", "btp": "btn",
+               "c1g_p": "c1g_n", "c2g_p": "c2g_n", "ving_p": "ving_n",
+               "h1_b": "h0_b", "h0": "h1", "l1_b": "l0_b", "l0": "l1"}
+# The p nets lie under the shared ones and the n nets over them, so that no p track runs beside
+# its n twin.
+PAIR_TRACKS = ["b2ap", "b2bp", "b1p", "btp", "outp", "vinp", "c1g_p", "c2g_p", "ving_p", "h1_b", "h0", "l1_b", "l0",
+               "vss", "vdd", "vrefn", "vrefp", "c1o_b", "c2o_b", "vin_b",
+               "b2an", "b2bn", "b1n", "btn", "outn", "vinn", "c1g_n", "c2g_n", "ving_n", "h0_b", "h1", "l0_b", "l1"]
+
+# one side of one pair, the n sides are mirrored
+TRIM_TGATES = ["xsu0 bt u0 trim0 trim0_b",
+               "xsu1 bt u1 trim1 trim1_b",
+               "xsu2 bt u2 trim2 trim2_b",
+               "xsu3 bt u3 trim3 trim3_b"]
+TRIM_SWITCHES = ["xstz n 1   0.13 1  bt g2      vrefn vss",
+                 "xzu0 n 0.5 0.13 1  u0 trim0_b vrefn vss",
+                 "xzu1 n 0.5 0.13 1  u1 trim1_b vrefn vss",
+                 "xzu2 n 0.5 0.13 1  u2 trim2_b vrefn vss",
+                 "xzu3 n 0.5 0.13 1  u3 trim3_b vrefn vss"]
+TRIM_TRACKS = ["vss", "vdd", "trim0_b", "trim1_b", "trim2_b", "trim3_b", "trim0", "trim1", "trim2", "trim3",
+               "vrefn", "g2", "bt", "u0", "u1", "u2", "u3"]
+
+# top-plate switches of both pairs, from tp_b up to tp_a once turned
+SUMMING = ["xtcpb n 3 0.13 1  tp_b topcm_b  vcmi vss",
+           "xtapb n 6 0.13 1  tp_b topamp_b xp   vss",
+           "xtcnb n 3 0.13 1  tn_b topcm_b  vcmi vss",
+           "xtanb n 6 0.13 1  tn_b topamp_b xn   vss",
+           "xtcna n 3 0.13 1  tn_a topcm_a  vcmi vss",
+           "xtana n 6 0.13 1  tn_a topamp_a xn   vss",
+           "xtcpa n 3 0.13 1  tp_a topcm_a  vcmi vss",
+           "xtapa n 6 0.13 1  tp_a topamp_a xp   vss"]
+SUMMING_TRACKS = ["vss", "xp", "xn", "vcmi", "topcm_a", "topamp_a", "topcm_b", "topamp_b",
+                  "tp_b", "tn_b", "tn_a", "tp_a"]
+
+
+def tgate_devices(line):
+    name, a, b, en, en_b = line.split()
+    nets = {"a": a, "b": b, "en": en, "en_b": en_b}
+    devices = []
+    for device in TGATE:
+        part, kind, w, l, fingers, *terminals = device.split()
+        devices.append(" ".join([name + part[1:], kind, w, l, fingers] + [nets.get(t, t) for t in terminals]))
+    return devices
+
+
+def by_kind(devices, first):
+    return sorted(devices, key=lambda line: line.split()[1] != first)
+
+
+def pair_switches(layout):
+    """p half left of the axis, n half mirrored right of it, the NMOS groups meeting at the axis."""
+    cell = layout.create_cell("pair_switches")
+    devices = by_kind(PAIR_SWITCHES + [d for line in PAIR_TGATES for d in tgate_devices(line)], "p")
+    half, pins = row(layout, "pair_half", devices)
+    axis = half.dbbox().right + 0.2
+    place(cell, half, 0, 0)
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))))
+    pins += [(PAIR_MIRROR.get(net, net), 2 * axis - x, y) for net, x, y in pins]
+    heights = track_heights(PAIR_TRACKS, row_top(pins))
+    extents = channel(cell, pins, [], heights, ())
+    return cell, heights, extents, axis
+
+
+def trim_switches(layout):
+    cell = layout.create_cell("trim_switches")
+    devices = by_kind(TRIM_SWITCHES + [d for line in TRIM_TGATES for d in tgate_devices(line)], "n")
+    body, pins = row(layout, "trim_row", devices)
+    place(cell, body, 0, 0)
+    heights = track_heights(TRIM_TRACKS, row_top(pins))
+    return cell, heights, channel(cell, pins, [], heights, ())
+
+
+def summing_switches(layout):
+    cell = layout.create_cell("summing_switches")
+    body, pins = row(layout, "summing_row", SUMMING)
+    place(cell, body, 0, 0)
+    heights = track_heights(SUMMING_TRACKS, row_top(pins))
+    return cell, heights, channel(cell, pins, [], heights, ())
+
+
+def unlabelled(cell, name):
+    """Copy of a labelled cell without its texts, so that the core's nets are named only in the top cell."""
+    layout = cell.layout()
+    copy = layout.create_cell(name)
+    copy.copy_shapes(cell)
+    for instance in cell.each_inst():
+        copy.insert(instance.cell_inst)
+    for layer in TEXT.values():
+        copy.shapes(layout.layer(*layer)).clear()
+    return copy
+
+
+# ---------------------------------------------------------------------------
+# core: wiring in the top cell, checked net against net as it is drawn
+# ---------------------------------------------------------------------------
+WIDTH    = {METAL3: 0.24, METAL4: 0.28}
+SPACE    = 0.21
+CENTRE   = (5 * PITCH_X + LARGE) / 2      # axis of the array
+GAP      = 2.0                            # between stacked cells
+
+# vertical Metal4 lanes left of the array, joining the pair cells, the bootswitches and the trim band
+LEFT_LANES  = ["vss", "vdd", "vrefn", "vrefp", "btp_a", "btn_a", "btp_b", "btn_b"]
+LEFT_X      = -6.0
+# and right of it, down to the CMFB, the OTA slot and the summing-node switches
+RIGHT_LANES = ["outp", "outn", "vdd", "vss"]
+RIGHT_X     = 206.5
+LANE_PITCH  = 0.8
+
+# array bottom-plate tracks carried up into the pair cells: (row, column) and the cell tracks they take
+RISERS = {(0, 0): [("a", "b1p")],
+          (0, 3): [("a", "b1n")],
+          (1, 1): [("a", "b2ap")], (2, 1): [("a", "b2bn")], (1, 2): [("a", "b2an")], (2, 2): [("a", "b2bp")],
+          (1, 0): [("b", "b2ap")], (2, 0): [("b", "b2bn")], (1, 3): [("b", "b2an")], (2, 3): [("b", "b2bp")],
+          (0, 1): [("b", "outp"), ("b", "b1p"), ("b", "vinp"), ("a", "outp")],
+          (0, 2): [("b", "outn"), ("b", "b1n"), ("b", "vinn"), ("a", "outn")]}
+
+# bootswitch couples, p left and its mirror right, from the pair cells upwards:
+# en, en_b, p and n instance names, pair whose cell they drive, and the cell tracks of en_b and the gates
+COUPLES = [("c1o_a", "c1o_a_b", "xbc1ap", "xbc1an", "a", "c1o_b", "c1g_p", "c1g_n"),
+           ("c2o_a", "c2o_a_b", "xbc2ap", "xbc2an", "a", "c2o_b", "c2g_p", "c2g_n"),
+           ("c2o_b", "c2o_b_b", "xbc2bp", "xbc2bn", "b", "c2o_b", "c2g_p", "c2g_n"),
+           ("vin_a", "vin_a_b", "xbvinp", "xbvinn", "a", "vin_b", "ving_p", "ving_n")]
+COUPLE_SIGNALS = {"c1o_a": ("outp", "outn"), "c2o_a": ("outp", "outn"), "c2o_b": ("outp", "outn"),
+                  "vin_a": ("vinp", "vinn")}
+COUPLE_DROPS = 50.0        # first Metal4 drop of the p bootswitches, clear of the array's risers
+DROP_PITCH   = 0.7
+
+# pair cell tracks and the core's net they take, where the two pairs differ
+PAIR_NETS = {"a": {"b1p": "b1p_a", "b1n": "b1n_a", "btp": "btp_a", "btn": "btn_a",
+                   "c1o_b": "c1o_a_b", "c2o_b": "c2o_a_b", "vin_b": "vin_a_b",
+                   "c1g_p": "c1g_ap", "c1g_n": "c1g_an", "c2g_p": "c2g_ap", "c2g_n": "c2g_an",
+                   "ving_p": "ving_ap", "ving_n": "ving_an"},
+             "b": {"b1p": "outp", "b1n": "outn", "vinp": "outp", "vinn": "outn", "btp": "btp_b", "btn": "btn_b",
+                   "c1o_b": "vdd", "c2o_b": "c2o_b_b", "vin_b": "vdd",
+                   "c1g_p": "vss", "c1g_n": "vss", "c2g_p": "c2g_bp", "c2g_n": "c2g_bn",
+                   "ving_p": "vss", "ving_n": "vss"}}
+for pair in "ab":
+    for net in ("h1", "h1_b", "h0", "h0_b", "l1", "l1_b", "l0", "l0_b", "b2ap", "b2an", "b2bp", "b2bn"):
+        PAIR_NETS[pair][net] = f"{net}_{pair}"
+    for net in ("h1_b", "h0_b", "l1_b", "l0_b"):
+        PAIR_NETS[pair][net] = f"{net[:-2]}_{pair}_b"
+PAIR_LANES = {"a": ["vss", "vdd", "vrefn", "vrefp", "btp", "btn"],
+              "b": ["vss", "vdd", "vrefn", "vrefp", "btp", "btn", "c1g_p", "c1g_n", "ving_p", "ving_n",
+                    "c1o_b", "vin_b"]}
+PAIR_PORTS = {"a": ["vinp", "vinn", "vrefp", "vrefn", "vdd", "vss", "c1o_b", "c2o_b", "vin_b",
+                    "h1", "h1_b", "h0", "h0_b", "l1", "l1_b", "l0", "l0_b"],
+              "b": ["c2o_b", "h1", "h1_b", "h0", "h0_b", "l1", "l1_b", "l0", "l0_b"]}
+
+# trim cells in a row under the trim groups, and the band of Metal3 lines below them
+TRIM_CELLS  = [("p_a", 1), ("p_b", 1), ("n_b", -1), ("n_a", -1)]    # side and orientation
+TRIM_PITCH_CELLS = 43.0
+TRIM_BAND   = ["btp_a", "btn_a", "btp_b", "btn_b", "vrefn", "vdd", "vss", "g2_a", "g2_b",
+               "trim0", "trim1", "trim2", "trim3", "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
+TRIM_DROPS  = ["bt", "g2", "vrefn", "vdd", "vss", "trim0", "trim1", "trim2", "trim3",
+               "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
+
+# right of the array: summing-node switches turned by 90 degrees, the OTA slot and the CMFB under it
+SUMMING_X   = 211.0        # tp_a track
+OTA_SLOT    = (232.0, -50.0, 312.0, 10.0)
+OTA_LEFT    = {"xp": -10.1, "xn": -15.1}
+OTA_BOTTOM  = {"vbp": 290.0, "vbpc": 291.0, "vbnc": 292.0}
+CMFB_DX     = 260.0
+CMFB_TOP    = -54.0
+CMFB_RISERS = {"outp": 265.0, "cmc": 272.0, "vss": 278.0, "vdd": 283.0}     # outn mirrors outp
+GAP_BAND    = {"outp": -53.4, "outn": -52.8, "vdd": -52.2, "vss": -51.6}
+CMFB_PORTS  = ["vocm", "vbn", "ph1", "ph1_b", "ph2", "ph2_b"]
+RING_TAP_Y  = 60.0         # array's vss ring to its lane
+
+
+class Wires:
+    """Metal3 and Metal4 in the top cell, each shape kept with its net to catch shorts and spacing."""
+
+    def __init__(self, top):
+        self.top = top
+        self.shapes = {METAL3: [], METAL4: []}
+
+    def keep(self, layer, net, box):
+        self.shapes[layer].append((net, box))
+
+    def line(self, layer, net, x1, y1, x2, y2, width=None):
+        half = (width or WIDTH[layer]) / 2
+        if y1 == y2:
+            box = db.DBox(min(x1, x2) - 0.2, y1 - half, max(x1, x2) + 0.2, y1 + half)
+        else:
+            box = db.DBox(x1 - half, min(y1, y2) - 0.2, x1 + half, max(y1, y2) + 0.2)
+        rect(self.top, layer, box.left, box.bottom, box.right, box.top)
+        self.keep(layer, net, box)
+
+    def via3(self, x, y):
+        vias(self.top, VIA3, x, y, 0.19, 0)
+
+    def riser(self, net, x, y1, y2, stops=()):
+        """Metal4 from y1 to y2 with a Via3 at both ends and at every stop."""
+        self.line(METAL4, net, x, y1, x, y2)
+        for y in {y1, y2, *stops}:
+            self.via3(x, y)
+
+    def port(self, layer, net, x, y):
+        label(self.top, layer, net, x, y)
+
+    def check(self):
+        for layer, shapes in self.shapes.items():
+            ordered = sorted(shapes, key=lambda item: item[1].left)
+            for index, (net, box) in enumerate(ordered):
+                for other, near in ordered[index + 1:]:
+                    if near.left - box.right >= SPACE:
+                        break
+                    if other == net:
+                        continue
+                    dx = max(0, near.left - box.right, box.left - near.right)
+                    dy = max(0, near.bottom - box.top, box.bottom - near.top)
+                    if dx < SPACE and dy < SPACE:
+                        raise ValueError(f"layer {layer}: {net} at {box} against {other} at {near}")
+
+
+class Placed:
+    """A cell placed in the top cell with its tracks in top coordinates, as {net: (y, x1, x2)}."""
+
+    def __init__(self, wires, cell, trans, heights, extents, nets=None):
+        wires.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.wires, self.trans, self.nets = wires, trans, nets or {}
+        self.tracks = {}
+        for net, (x1, x2) in extents.items():
+            a, b = trans * db.DPoint(x1, heights[net]), trans * db.DPoint(x2, heights[net])
+            self.tracks[net] = (a, b)
+            box = db.DBox(a, b).enlarged(db.DVector(0, 0.12) if a.y == b.y else db.DVector(0.12, 0))
+            wires.keep(METAL3, self.net(net), box)
+        self.box = trans * cell.dbbox()
+
+    def net(self, local):
+        return self.nets.get(local, local)
+
+    def y(self, net):
+        return self.tracks[net][0].y
+
+    def tap(self, net, x):
+        """Via3 on a horizontal track at x, the track drawn out to x where it stops short."""
+        a, b = self.tracks[net]
+        left, right = min(a.x, b.x), max(a.x, b.x)
+        if x < left + 0.2 or x > right - 0.2:
+            self.wires.line(METAL3, self.net(net), min(x, left + 0.2), a.y, max(x, right - 0.2), a.y)
+        self.wires.via3(x, a.y)
+        return a.y
+
+
+def bottom_track(row, column):
+    return (column + 1) * PITCH_X + LARGE / 2 + (row - 1.5) * 2.5
+
+
+def core(layout, top, bus_end, bootswitch_core, cmfb_core):
+    wires = Wires(top)
+    lanes = {}                       # (side, net): [x, Metal3 arrivals, Metal4 arrivals]
+    for index, net in enumerate(LEFT_LANES):
+        lanes["left", net] = [LEFT_X - index * LANE_PITCH, [], []]
+    for index, net in enumerate(RIGHT_LANES):
+        lanes["right", net] = [RIGHT_X + index * LANE_PITCH, [], []]
+
+    def to_lane(side, net, y, x_from):
+        x = lanes[side, net][0]
+        wires.line(METAL3, net, x_from, y, x, y)
+        lanes[side, net][1].append(y)
+
+    # pair cells, B over the array and A over B
+    pair_cell, heights, extents, axis = pair_switches(layout)
+    pairs, bottom = {}, 5 * PITCH_Y + LARGE + BOTTOM + RING + CLEAR + 2 * len(C1_NETS) + 1 + 3.0
+    for pair in "ba":
+        trans = db.DTrans(CENTRE - axis, bottom - pair_cell.dbbox().bottom)
+        pairs[pair] = Placed(wires, pair_cell, trans, heights, extents, PAIR_NETS[pair])
+        bottom = pairs[pair].box.top + GAP
+
+    # bottom-plate risers from the array
+    ceiling = 5 * PITCH_Y + LARGE + BOTTOM + RING + CLEAR + 2 * len(C1_NETS) + 1
+    for (row_index, column), targets in RISERS.items():
+        x = bottom_track(row_index, column)
+        stops = [pairs[pair].tap(net, x) for pair, net in targets]
+        wires.line(METAL4, pairs[targets[0][0]].net(targets[0][1]), x, ceiling - 0.5, x, max(stops))
+        for y in stops:
+            wires.via3(x, y)
+
+    # pair tracks out to the left lanes, and the ports
+    for pair, cell in pairs.items():
+        for net in PAIR_LANES[pair]:
+            a, b = cell.tracks[net]
+            to_lane("left", cell.net(net), a.y, min(a.x, b.x))
+        for net in PAIR_PORTS[pair]:
+            a, b = cell.tracks[net]
+            wires.port(METAL3, cell.net(net), min(a.x, b.x) + 0.3, a.y)
+
+    # bootswitch couples over pair A
+    boot, boot_heights, boot_extents = bootswitch_core
+    width = boot.dbbox().right
+    bottom = pairs["a"].box.top + GAP
+    for index, (en, en_b, name_p, name_n, pair, en_b_track, gate_p, gate_n) in enumerate(COUPLES):
+        dy = bottom - boot.dbbox().bottom
+        left = CENTRE - GAP / 2 - width
+        sig_p, sig_n = COUPLE_SIGNALS[en]
+        p = Placed(wires, boot, db.DTrans(left, dy), boot_heights, boot_extents,
+                   {"en": en, "en_b": en_b, "sig": sig_p, "gate": PAIR_NETS[pair][gate_p]})
+        n = Placed(wires, boot, db.DTrans(db.DTrans.M90, db.DVector(2 * CENTRE - left, dy)), boot_heights,
+                   boot_extents, {"en": en, "en_b": en_b, "sig": sig_n, "gate": PAIR_NETS[pair][gate_n]})
+
+        # en, en_b and the rails run across the couple
+        for net in ("en", "en_b", "vdd", "vss"):
+            x1 = max(p.tracks[net][0].x, p.tracks[net][1].x)
+            x2 = min(n.tracks[net][0].x, n.tracks[net][1].x)
+            wires.line(METAL3, p.net(net), x1 - 0.2, p.y(net), x2 + 0.2, p.y(net))
+        for net in ("vdd", "vss"):
+            a, b = p.tracks[net]
+            to_lane("left", net, a.y, min(a.x, b.x))
+        a, b = p.tracks["en"]
+        wires.port(METAL3, en, min(a.x, b.x) + 0.3, a.y)
+
+        # drops onto the pair cells: sig, gate and en_b from the p side, sig and gate from the n side
+        for slot, (local, cell_net) in enumerate((("sig", sig_p), ("gate", gate_p), ("en_b", en_b_track))):
+            x = COUPLE_DROPS + (3 * index + slot) * DROP_PITCH
+            target = pairs["a"] if local == "sig" else pairs[pair]
+            wires.riser(p.net(local), x, target.tap(cell_net, x), p.tap(local, x))
+            if local != "en_b":
+                mirrored = 2 * CENTRE - x
+                cell_net = PAIR_MIRROR[cell_net] if local == "gate" else sig_n
+                target = pairs["a"] if local == "sig" else pairs[pair]
+                wires.riser(n.net(local), mirrored, target.tap(cell_net, mirrored), n.tap(local, mirrored))
+        bottom = p.box.top + GAP / 2
+
+    # trim cells under the trim groups
+    trim_cell, trim_heights, trim_extents = trim_switches(layout)
+    rows = bus_rows()
+    floor = min(low for low, _ in rows.values()) - CLEAR - BOTTOM - (4 * TRIM_PITCH + TRIM) - BOTTOM - 1.6
+    top_edge = floor - 4.8 - GAP
+    band_top = None
+    trims = []
+    for index, (suffix, orientation) in enumerate(TRIM_CELLS):
+        centre = CENTRE + (index - 1.5) * TRIM_PITCH_CELLS
+        box = trim_cell.dbbox()
+        dy = top_edge - box.top
+        if orientation > 0:
+            trans = db.DTrans(centre - box.center().x, dy)
+        else:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(centre + box.center().x, dy))
+        nets = {"bt": "bt" + suffix, "g2": f"g2_{suffix[-1]}"}
+        nets.update({f"u{w}": f"u{w}{suffix}" for w in range(4)})
+        cell = Placed(wires, trim_cell, trans, trim_heights, trim_extents, nets)
+        trims.append((suffix, orientation, cell))
+        band_top = cell.box.bottom - GAP if band_top is None else min(band_top, cell.box.bottom - GAP)
+
+        # trim unit buses of the group above
+        group_x0 = (TRIM_SIDES.index(suffix) + 1) * PITCH_X + LARGE / 2 - (6 * TRIM_PITCH + TRIM) / 2
+        for weight in range(4):
+            x = group_x0 + (weight + 1) * TRIM_PITCH + TRIM / 2 + 1.85
+            wires.riser(f"u{weight}{suffix}", x, cell.tap(f"u{weight}", x), floor - 1.2 * weight - 0.3)
+
+    band = {net: band_top - index * 0.5 for index, net in enumerate(TRIM_BAND)}
+    reach = {net: [] for net in TRIM_BAND}
+    for suffix, orientation, cell in trims:
+        a, b = cell.tracks["vss"]
+        start = min(a.x, b.x) + 0.5 if orientation > 0 else max(a.x, b.x) - 0.5
+        for slot, local in enumerate(TRIM_DROPS):
+            x = start + orientation * slot * DROP_PITCH
+            net = cell.net(local)
+            wires.riser(net, x, band[net], cell.tap(local, x))
+            reach[net].append(x)
+    for net, y in band.items():
+        xs = reach[net]
+        if ("left", net) in lanes:
+            to_lane("left", net, y, max(xs))
+        else:
+            wires.line(METAL3, net, min(xs), y, max(xs), y)
+            wires.port(METAL3, net, min(xs), y)
+        if ("right", net) in lanes:
+            to_lane("right", net, y, min(xs))
+
+    # array's vss ring to its lane
+    rect(top, METAL4, -BOTTOM - RING / 2 - 0.6, RING_TAP_Y - 0.6, -BOTTOM - RING / 2 + 0.6, RING_TAP_Y + 0.6)
+    vias(top, VIA4, -BOTTOM - RING / 2, RING_TAP_Y, 0.19, 0.5, 2, 2)
+    wires.keep(METAL4, "vss", db.DBox(-BOTTOM - RING / 2 - 0.6, RING_TAP_Y - 0.6, -BOTTOM - RING / 2 + 0.6, RING_TAP_Y + 0.6))
+    wires.via3(-BOTTOM - RING / 2, RING_TAP_Y)
+    to_lane("left", "vss", RING_TAP_Y, -BOTTOM - RING / 2)
+
+    # outputs from the C1 buses to the right lanes
+    for index, net in enumerate(C1_NETS):
+        if net in ("outp", "outn"):
+            to_lane("right", net, ceiling - 2 * len(C1_NETS) - 1 + 2 * index + 0.5, CENTRE)
+
+    # summing-node switches, turned so that the buses cross their tracks
+    summing_cell, summing_heights, summing_extents = summing_switches(layout)
+    length = summing_cell.dbbox().width()
+    trans = db.DTrans(db.DTrans.R90, db.DVector(SUMMING_X + summing_heights["tp_a"],
+                                                 (rows["tp_a"][1] + rows["tp_b"][0]) / 2 - length / 2))
+    summing = Placed(wires, summing_cell, trans, summing_heights, summing_extents)
+
+    def column(net, y):
+        """Via3 on a turned track at y, the track drawn out to y where it stops short."""
+        a, b = summing.tracks[net]
+        low, high = min(a.y, b.y), max(a.y, b.y)
+        if y < low + 0.2 or y > high - 0.2:
+            wires.line(METAL3, net, a.x, min(y, low + 0.2), a.x, max(y, high - 0.2))
+        wires.via3(a.x, y)
+        return a.x
+
+    for net, (low, high) in rows.items():
+        y = (low + high) / 2
+        x = column(net, y)
+        rect(top, TOPMETAL1, bus_end - 1.0, low, x + 1.2, high)
+        rect(top, METAL5, x - 1.2, y - 0.8, x + 1.2, y + 0.8)
+        vias(top, TOPVIA1, x, y, 0.42, 0.84, 2, 1)
+        vias(top, VIA4, x, y, 0.19, 0)
+        rect(top, METAL4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        wires.keep(METAL4, net, db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
+    for net, y in OTA_LEFT.items():
+        x = column(net, y)
+        wires.line(METAL4, net, x, y, OTA_SLOT[0] - 0.2, y)
+        wires.port(METAL4, net, OTA_SLOT[0] - 0.3, y)
+    for net in ("vcmi", "topcm_a", "topamp_a", "topcm_b", "topamp_b"):
+        a, b = summing.tracks[net]
+        wires.port(METAL3, net, a.x, (a.y + b.y) / 2)
+    y = -20.1
+    x = column("vss", y)
+    wires.line(METAL4, "vss", lanes["right", "vss"][0], y, x, y)
+    lanes["right", "vss"][2].append(y)
+
+    # CMFB under the OTA slot
+    cmfb_body, cmfb_heights, cmfb_extents, cmfb_axis = cmfb_core
+    cmfb = Placed(wires, cmfb_body, db.DTrans(CMFB_DX, CMFB_TOP - cmfb_body.dbbox().top), cmfb_heights,
+                  {net: extent for net, extent in cmfb_extents.items()})
+    risers = dict(CMFB_RISERS, outn=2 * (CMFB_DX + cmfb_axis) - CMFB_RISERS["outp"])
+    for net, x in risers.items():
+        wires.line(METAL4, net, x, cmfb.tap(net, x), x, OTA_SLOT[1] - 0.2)
+        if net in GAP_BAND:
+            wires.via3(x, GAP_BAND[net])
+        wires.port(METAL4, net, x, OTA_SLOT[1] - 0.4)
+        if net in GAP_BAND:
+            to_lane("right", net, GAP_BAND[net], x)
+    for net, x in OTA_BOTTOM.items():
+        wires.line(METAL4, net, x, OTA_SLOT[1] - 1.2, x, OTA_SLOT[1] - 0.2)
+        wires.port(METAL4, net, x, OTA_SLOT[1] - 0.4)
+    for net in CMFB_PORTS:
+        a, b = cmfb.tracks[net]
+        wires.port(METAL3, net, min(a.x, b.x) + 0.3, a.y)
+
+    # lanes
+    for (side, net), (x, ys, joins) in lanes.items():
+        if ys:
+            wires.line(METAL4, net, x, min(ys + joins), x, max(ys + joins))
+            for y in ys:
+                wires.via3(x, y)
+    wires.check()
 
 
 # ---------------------------------------------------------------------------
@@ -551,12 +1021,17 @@ def main():
     top = layout.create_cell("mdac_core")
 
     sites = main_array(top, units["cmim_large"])
-    top_plates(top, sites)
+    bus_end = top_plates(top, sites)
     bottom_plates(top, sites)
     rings = [trim_group(top, units["cmim_trim"], (column + 1) * PITCH_X + LARGE / 2, suffix)
              for column, suffix in enumerate(TRIM_SIDES)]
     tie_rings(top, rings)
-    cells = [top] + [draw(layout) for draw in (tgate, bootswitch, cmfb)]
+
+    boot, boot_heights, boot_extents = bootswitch(layout)
+    amplifier, cmfb_heights, cmfb_extents, cmfb_axis = cmfb(layout)
+    core(layout, top, bus_end, (unlabelled(boot, "bootswitch_core"), boot_heights, boot_extents),
+         (unlabelled(amplifier, "cmfb_core"), cmfb_heights, cmfb_extents, cmfb_axis))
+    cells = [top, tgate(layout), boot, amplifier]
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
