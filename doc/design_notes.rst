@@ -428,13 +428,15 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
 5. Layout of the MDAC Core
 ==========================
 
-The capacitor array and the leaf cells of the switches and the CMFB are
-drawn by ``layout/mdac_core.py`` (``make layout``). Each leaf cell is a top
-cell of its own in ``build/gds/mdac_core.gds``, beside mdac_core, which
-still holds the array alone. The OTA is not drawn yet. The figures come
-from the kit's two KLayout DRC decks (``ihp-sg13g2.drc`` and
-``sg13g2_maximal.drc``, on one thread) and from a Magic extraction of each
-cell alone, not from the sign-off's extraction of the whole core.
+The MDAC core is drawn by ``layout/mdac_core.py`` (``make layout``). The
+top cell mdac_core holds the capacitor array, the switches of both pairs,
+the eight bootstrap switches and the CMFB, and leaves a free slot for the
+OTA, which is not drawn because its sizes may still change. The leaf cells
+tgate, bootswitch and cmfb are also written as top cells of their own in
+``build/gds/mdac_core.gds``. The figures come from the kit's two KLayout
+DRC decks (``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc``, on one thread)
+and from Magic through ``signoff extract``, not from a sign-off run of the
+core's own configuration.
 
 5.1 Trim units under a TopMetal1 sheet
    The kit's cmim PCell at 1.58 um draws TopMetal1 1.26 um wide, under the
@@ -507,3 +509,128 @@ cell alone, not from the sign-off's extraction of the whole core.
    wiring: 9.4 fF on outp and on outn, 15.0 fF on rtp and on rtn, and
    12.5 fF on rbp and on rbn. cmc, which spans both halves, carries
    18.8 fF.
+
+5.9 Core floorplan
+   The core measures 327.0 um by 331.6 um. Its origin is the lower left
+   corner of the MIM of the array's first dummy. The capacitor array sits in the
+   middle. The bottom plates leave it at the top and the top-plate buses at
+   the bottom, so the bottom-plate switches are placed over the array and
+   the summing-node switches beside the buses, next to the OTA slot. The
+   output wiring is long as a result (5.13). The blocks are placed as
+   follows, in um.
+
+   =====================  =============  =============  ===================================
+   Block                  Lower left     Upper right    Contents
+   =====================  =============  =============  ===================================
+   Array and trim         -3.6, -50.6    203.9, 135.9   sections 5.1, 5.2 and 5.6
+   Pair B switches        57.0, 138.9    143.3, 159.4   pair_switches
+   Pair A switches        57.0, 161.4    143.3, 182.0   pair_switches
+   Bootstrap switches     39.6, 184.0    160.6, 255.8   four couples, p left, n mirrored
+   Trim switches          21.8, -65.6    178.4, -52.6   trim_switches for p_a, p_b, n_b, n_a
+   Trim band              -14.0, -75.6   212.9, -67.6   17 Metal3 lines
+   Summing-node switches  214.9, -21.8   228.7, -8.1    summing_switches, turned 90 degrees
+   OTA slot               232.0, -50.0   312.0, 10.0    empty, stubs on its edges
+   CMFB                   231.9, -65.8   312.8, -54.0   cmfb
+   =====================  =============  =============  ===================================
+
+   The bootstrap couples are, from the bottom, C1 of pair A, C2 of pair A,
+   C2 of pair B and the input of pair A. The OTA's nets reach the slot as
+   labelled Metal4 stubs. xp and xn arrive on its left edge (y = -10.1 and
+   -15.1). outp, outn, cmc, vdd and vss rise from the CMFB to its bottom
+   edge, and vbp, vbpc and vbnc are stubs on the same edge at x = 290, 291
+   and 292.
+
+5.10 Switch cells of the core
+   The new cells are drawn as the leaf cells of 5.3 are. The tgates of the
+   pairs are drawn inside these rows as the two devices of the tgate cell,
+   with the same PCells and sizes, not as instances of tgate. Every pin then
+   rises straight into its own cell's channel, so the rows hold no Metal4
+   and the array's risers and the bootstrap drops can cross them anywhere.
+   The same pair_switches cell serves both pairs. Its n half is the mirror
+   image of the p half, and each p net shares its track with its n twin,
+   except b2bp and b2bn, whose array columns lie on the other side of the
+   axis. The cells measure as follows.
+
+   ================  =============  ===  ==========================================
+   Cell              Size (um)      MOS  Devices
+   ================  =============  ===  ==========================================
+   pair_switches     86.24 x 20.55  40   eight tgates, xs2ar, xs2an, xs2br, xs2bn a side
+   trim_switches     27.57 x 13.05  13   xsu0 to xsu3 (tgates), xstz, xzu0 to xzu3
+   summing_switches  13.63 x 13.85  8    xtc and xta of the four summing nodes
+   ================  =============  ===  ==========================================
+
+5.11 Wiring
+   The wiring is planned by hand on fixed tracks, with Metal3 horizontal
+   and Metal4 vertical. The array's bottom-plate columns run on up in Metal4
+   through pair B into the tracks of their nets. Metal4 lanes at a 1.6 um
+   pitch beside the array join the pair cells, the bootstrap couples, the
+   trim band, the CMFB and the summing-node switches. The lanes are listed
+   from the array outwards.
+
+   =====  ==============  ================================================
+   Side   x (um)          Nets
+   =====  ==============  ================================================
+   left   -6.0 to -14.0   vss, vdd, vrefn, vrefp, btp_a, btp_b
+   right  204.9 to 212.9  vdd, outp, btn_a, btn_b, outn, vss
+   =====  ==============  ================================================
+
+   The two instances of a bootstrap couple share their en, en_b, vdd and
+   vss tracks. Their gate, sig and en_b come down to the pair cells on
+   Metal4 drops at a 0.7 um pitch from x = 50. Pair B's idle gates (c1g and
+   ving) are jumpered to its vss track, and its c1o_b and vin_b go to the
+   vdd lane. The array's vss ring is tied to the left vss lane at y = 60.
+   The script keeps every Metal3 and Metal4 shape of the top cell and every
+   track of a placed cell with its net, and it stops when two nets come
+   closer than 0.21 um. Note that the rails are drawn at the minimum track
+   width (0.24 um Metal3, 0.28 um Metal4) and are not sized for current.
+
+5.12 Summing-node routing
+   Each TopMetal1 bus of 5.2 is carried on by 37 to 39 um, past the
+   array's right ring and over the right lanes, to the turned summing-node
+   switch cell. There a TopVia1, Via4 and Via3 stack takes it down to its
+   own Metal3 track.
+   The four buses end within 1.5 um of each other, and tp_a and tp_b lie
+   outside tn_a and tn_b, so that each pair and each side sees the same
+   extension. xp and xn leave the cell in Metal4 and run 3 um to the OTA
+   slot.
+
+5.13 Extracted wiring of the core
+   Magic gives the wiring capacitance below for the whole core, with
+   couplings counted on both nets and no junction capacitance. It is
+   compared with the schematic's cparasitic and xcw estimates, which must go
+   once the extracted core is simulated. That has not been done.
+
+   ==========================  ==============  ===============
+   Net                         Layout (fF)     Estimate (fF)
+   ==========================  ==============  ===============
+   tp_a, tn_a, tp_b, tn_b      108.6, 110.7,   20
+                               108.9, 110.5
+   xp, xn (OTA not drawn)      5.4, 5.5        15
+   outp, outn                  251.4, 252.8    50
+   btp_a, btn_a, btp_b, btn_b  96.1, 98.6,     10
+                               96.5, 103.6
+   b1p_a, b1n_a                99.1, 97.7      10
+   b2 nets                     55.1 to 81.4    10
+   bootstrap gates             25.8 to 47.4    10
+   cmc                         19.8            none
+   ==========================  ==============  ===============
+
+   The summing nodes agree within 0.3 fF between the pairs and within
+   2.1 fF between the sides. About 88 fF of each comes from the array
+   (5.2) and about 21 fF from the bus extension, its stack and the switch.
+   The outputs run from the C1 buses down the right lanes to the CMFB and
+   the OTA slot and cross both pair cells, so they carry five times their
+   estimate. outp and outn couple to each other by 9.2 fF. The trim buses
+   are long because their bootstrapped tgates sit with the other
+   bottom-plate switches over the array, while the trim selection sits
+   under it. The loop and settle margins must be taken with these loads.
+
+5.14 Checks of the core
+   The assembled top cell gave zero violations in both decks, and
+   ``layout/rules.py`` found it clean (LU.b and the wide-line spacing).
+   signoff's lvs matched 392 devices and 59 ports in netgen against a
+   scratch schematic. That schematic is ``spice/mdac_core.spice`` with the
+   OTA instance taken out (xp, xn and cmc become ports), with the
+   cparasitic and xcw wire estimates dropped, and with mdac_pair, tgate,
+   bootswitch and cmfb appended. The array's dummies have both plates on
+   vss and drop out of the match as shorted devices.

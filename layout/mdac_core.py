@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# mdac_core.py : drawn MDAC core, capacitor array and switch cells
+# mdac_core.py : drawn MDAC core, all but the OTA
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -566,11 +566,11 @@ PAIR_SWITCHES = ["xs2ar p 8 0.13 1  b2ap h1_b vrefp vdd",
 PAIR_MIRROR = {"outp": "outn", "vinp": "vinn", "b1p": "b1n", "b2ap": "b2an", "b2bp": "b2bn", "btp": "btn",
                "c1g_p": "c1g_n", "c2g_p": "c2g_n", "ving_p": "ving_n",
                "h1_b": "h0_b", "h0": "h1", "l1_b": "l0_b", "l0": "l1"}
-# The p nets lie under the shared ones and the n nets over them, so that no p track runs beside
-# its n twin.
-PAIR_TRACKS = ["b2ap", "b2bp", "b1p", "btp", "outp", "vinp", "c1g_p", "c2g_p", "ving_p", "h1_b", "h0", "l1_b", "l0",
-               "vss", "vdd", "vrefn", "vrefp", "c1o_b", "c2o_b", "vin_b",
-               "b2an", "b2bn", "b1n", "btn", "outn", "vinn", "c1g_n", "c2g_n", "ving_n", "h0_b", "h1", "l0_b", "l1"]
+# Each p net shares its track with its n twin, split at the axis, except b2bp and b2bn, whose
+# array columns lie on the other side.
+PAIR_TRACKS = ["b2ap b2an", "b2bp", "b2bn", "b1p b1n", "btp btn", "outp outn", "vinp vinn",
+               "c1g_p c1g_n", "c2g_p c2g_n", "ving_p ving_n", "h1_b h0_b", "h0 h1", "l1_b l0_b", "l0 l1",
+               "vss", "vdd", "vrefn", "vrefp", "c1o_b", "c2o_b", "vin_b"]
 
 # one side of one pair, the n sides are mirrored
 TRIM_TGATES = ["xsu0 bt u0 trim0 trim0_b",
@@ -664,12 +664,12 @@ CENTRE   = (5 * PITCH_X + LARGE) / 2      # axis of the array
 GAP      = 2.0                            # between stacked cells
 
 # vertical Metal4 lanes left of the array, joining the pair cells, the bootswitches and the trim band
-LEFT_LANES  = ["vss", "vdd", "vrefn", "vrefp", "btp_a", "btn_a", "btp_b", "btn_b"]
+LEFT_LANES  = ["vss", "vdd", "vrefn", "vrefp", "btp_a", "btp_b"]
 LEFT_X      = -6.0
 # and right of it, down to the CMFB, the OTA slot and the summing-node switches
-RIGHT_LANES = ["outp", "outn", "vdd", "vss"]
-RIGHT_X     = 206.5
-LANE_PITCH  = 0.8
+RIGHT_LANES = ["vdd", "outp", "btn_a", "btn_b", "outn", "vss"]
+RIGHT_X     = 204.9
+LANE_PITCH  = 1.6          # wide, to keep the long lanes off each other
 
 # array bottom-plate tracks carried up into the pair cells: (row, column) and the cell tracks they take
 RISERS = {(0, 0): [("a", "b1p")],
@@ -679,12 +679,12 @@ RISERS = {(0, 0): [("a", "b1p")],
           (0, 1): [("b", "outp"), ("b", "b1p"), ("b", "vinp"), ("a", "outp")],
           (0, 2): [("b", "outn"), ("b", "b1n"), ("b", "vinn"), ("a", "outn")]}
 
-# bootswitch couples, p left and its mirror right, from the pair cells upwards:
-# en, en_b, p and n instance names, pair whose cell they drive, and the cell tracks of en_b and the gates
-COUPLES = [("c1o_a", "c1o_a_b", "xbc1ap", "xbc1an", "a", "c1o_b", "c1g_p", "c1g_n"),
-           ("c2o_a", "c2o_a_b", "xbc2ap", "xbc2an", "a", "c2o_b", "c2g_p", "c2g_n"),
-           ("c2o_b", "c2o_b_b", "xbc2bp", "xbc2bn", "b", "c2o_b", "c2g_p", "c2g_n"),
-           ("vin_a", "vin_a_b", "xbvinp", "xbvinn", "a", "vin_b", "ving_p", "ving_n")]
+# bootswitch couples (xbc1ap and xbc1an, and so on), p left and its mirror right, from the pair
+# cells upwards: en, en_b, the pair whose cell they drive, and its tracks for en_b and the p gate
+COUPLES = [("c1o_a", "c1o_a_b", "a", "c1o_b", "c1g_p"),
+           ("c2o_a", "c2o_a_b", "a", "c2o_b", "c2g_p"),
+           ("c2o_b", "c2o_b_b", "b", "c2o_b", "c2g_p"),
+           ("vin_a", "vin_a_b", "a", "vin_b", "ving_p")]
 COUPLE_SIGNALS = {"c1o_a": ("outp", "outn"), "c2o_a": ("outp", "outn"), "c2o_b": ("outp", "outn"),
                   "vin_a": ("vinp", "vinn")}
 COUPLE_DROPS = 50.0        # first Metal4 drop of the p bootswitches, clear of the array's risers
@@ -705,8 +705,8 @@ for pair in "ab":
     for net in ("h1_b", "h0_b", "l1_b", "l0_b"):
         PAIR_NETS[pair][net] = f"{net[:-2]}_{pair}_b"
 PAIR_LANES = {"a": ["vss", "vdd", "vrefn", "vrefp", "btp", "btn"],
-              "b": ["vss", "vdd", "vrefn", "vrefp", "btp", "btn", "c1g_p", "c1g_n", "ving_p", "ving_n",
-                    "c1o_b", "vin_b"]}
+              "b": ["vss", "vdd", "vrefn", "vrefp", "btp", "btn", "c1o_b", "vin_b"]}
+PAIR_GROUNDED = {"c1g_p": 60.0, "ving_p": 61.0}      # pair B's idle gates, jumpered to vss in Metal4
 PAIR_PORTS = {"a": ["vinp", "vinn", "vrefp", "vrefn", "vdd", "vss", "c1o_b", "c2o_b", "vin_b",
                     "h1", "h1_b", "h0", "h0_b", "l1", "l1_b", "l0", "l0_b"],
               "b": ["c2o_b", "h1", "h1_b", "h0", "h0_b", "l1", "l1_b", "l0", "l0_b"]}
@@ -720,14 +720,14 @@ TRIM_DROPS  = ["bt", "g2", "vrefn", "vdd", "vss", "trim0", "trim1", "trim2", "tr
                "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
 
 # right of the array: summing-node switches turned by 90 degrees, the OTA slot and the CMFB under it
-SUMMING_X   = 211.0        # tp_a track
+SUMMING_X   = 215.0        # tp_a track
 OTA_SLOT    = (232.0, -50.0, 312.0, 10.0)
 OTA_LEFT    = {"xp": -10.1, "xn": -15.1}
 OTA_BOTTOM  = {"vbp": 290.0, "vbpc": 291.0, "vbnc": 292.0}
 CMFB_DX     = 260.0
 CMFB_TOP    = -54.0
 CMFB_RISERS = {"outp": 265.0, "cmc": 272.0, "vss": 278.0, "vdd": 283.0}     # outn mirrors outp
-GAP_BAND    = {"outp": -53.4, "outn": -52.8, "vdd": -52.2, "vss": -51.6}
+GAP_BAND    = {"outp": -53.4, "vss": -52.8, "outn": -52.2, "vdd": -51.6}
 CMFB_PORTS  = ["vocm", "vbn", "ph1", "ph1_b", "ph2", "ph2_b"]
 RING_TAP_Y  = 60.0         # array's vss ring to its lane
 
@@ -783,7 +783,7 @@ class Placed:
 
     def __init__(self, wires, cell, trans, heights, extents, nets=None):
         wires.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        self.wires, self.trans, self.nets = wires, trans, nets or {}
+        self.wires, self.nets = wires, nets or {}
         self.tracks = {}
         for net, (x1, x2) in extents.items():
             a, b = trans * db.DPoint(x1, heights[net]), trans * db.DPoint(x2, heights[net])
@@ -826,15 +826,15 @@ def core(layout, top, bus_end, bootswitch_core, cmfb_core):
         lanes[side, net][1].append(y)
 
     # pair cells, B over the array and A over B
+    ceiling = 5 * PITCH_Y + LARGE + BOTTOM + RING + CLEAR + 2 * len(C1_NETS) + 1
     pair_cell, heights, extents, axis = pair_switches(layout)
-    pairs, bottom = {}, 5 * PITCH_Y + LARGE + BOTTOM + RING + CLEAR + 2 * len(C1_NETS) + 1 + 3.0
+    pairs, bottom = {}, ceiling + 3.0
     for pair in "ba":
         trans = db.DTrans(CENTRE - axis, bottom - pair_cell.dbbox().bottom)
         pairs[pair] = Placed(wires, pair_cell, trans, heights, extents, PAIR_NETS[pair])
         bottom = pairs[pair].box.top + GAP
 
     # bottom-plate risers from the array
-    ceiling = 5 * PITCH_Y + LARGE + BOTTOM + RING + CLEAR + 2 * len(C1_NETS) + 1
     for (row_index, column), targets in RISERS.items():
         x = bottom_track(row_index, column)
         stops = [pairs[pair].tap(net, x) for pair, net in targets]
@@ -846,23 +846,30 @@ def core(layout, top, bus_end, bootswitch_core, cmfb_core):
     for pair, cell in pairs.items():
         for net in PAIR_LANES[pair]:
             a, b = cell.tracks[net]
-            to_lane("left", cell.net(net), a.y, min(a.x, b.x))
+            if ("left", cell.net(net)) in lanes:
+                to_lane("left", cell.net(net), a.y, min(a.x, b.x))
+            else:
+                to_lane("right", cell.net(net), a.y, max(a.x, b.x))
         for net in PAIR_PORTS[pair]:
             a, b = cell.tracks[net]
             wires.port(METAL3, cell.net(net), min(a.x, b.x) + 0.3, a.y)
+
+    for net, x in PAIR_GROUNDED.items():
+        for local, position in ((net, x), (PAIR_MIRROR[net], 2 * CENTRE - x)):
+            wires.riser("vss", position, pairs["b"].tap(local, position), pairs["b"].tap("vss", position))
 
     # bootswitch couples over pair A
     boot, boot_heights, boot_extents = bootswitch_core
     width = boot.dbbox().right
     bottom = pairs["a"].box.top + GAP
-    for index, (en, en_b, name_p, name_n, pair, en_b_track, gate_p, gate_n) in enumerate(COUPLES):
+    for index, (en, en_b, pair, en_b_track, gate_p) in enumerate(COUPLES):
         dy = bottom - boot.dbbox().bottom
         left = CENTRE - GAP / 2 - width
         sig_p, sig_n = COUPLE_SIGNALS[en]
         p = Placed(wires, boot, db.DTrans(left, dy), boot_heights, boot_extents,
                    {"en": en, "en_b": en_b, "sig": sig_p, "gate": PAIR_NETS[pair][gate_p]})
         n = Placed(wires, boot, db.DTrans(db.DTrans.M90, db.DVector(2 * CENTRE - left, dy)), boot_heights,
-                   boot_extents, {"en": en, "en_b": en_b, "sig": sig_n, "gate": PAIR_NETS[pair][gate_n]})
+                   boot_extents, {"en": en, "en_b": en_b, "sig": sig_n, "gate": PAIR_NETS[pair][PAIR_MIRROR[gate_p]]})
 
         # en, en_b and the rails run across the couple
         for net in ("en", "en_b", "vdd", "vss"):
