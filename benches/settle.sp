@@ -107,7 +107,7 @@ sini5 xana.xcore.xn  xana.vcmi ini 0 sinit
 .option rshunt=1e10 klu
 .tran 1n 27.6u 0 20n
 .control
-save v(outp) v(outn) v(xana.ph1) v(vdd)
+save v(outp) v(outn) v(xana.ph1) v(vdd) v(xana.vcmi) v(xana.vocm)
 run
 let vout = v(outp) - v(outn)
 let ph1n = v(xana.ph1) / v(vdd)
@@ -139,7 +139,7 @@ let err_a = abs(va40 - va400) * 1000
 let err_b = abs(vb40 - vb400) * 1000
 let err_c = abs(vc40 - vc400) * 1000
 let err_d = abs(vd40 - vd400) * 1000
-let err_mv = max(err_a, max(err_b, err_c))
+let err_mv = max(max(err_a, err_b), max(err_c, err_d))
 
 * The reversal is read when the sampling pair would open, 40 ns into ph1 in
 * fast mode and 400 ns in low-power mode, against the same unity hold from
@@ -158,7 +158,16 @@ let rev_e = abs(ve - vc400) * 1000
 let rev_f = abs(vf - vd400) * 1000
 let rev_mv = max(rev_e, rev_f)
 
+* VCMI and VOCM under the switching load, over the last seven cycles
+meas tran vcmi_avg_v avg v(xana.vcmi) from=20u to=27u
+meas tran vocm_avg_v avg v(xana.vocm) from=20u to=27u
+meas tran vcmi_pp pp v(xana.vcmi) from=20u to=27u
+meas tran vocm_pp pp v(xana.vocm) from=20u to=27u
+let vcmi_ripple_mv = vcmi_pp * 1000
+let vocm_ripple_mv = vocm_pp * 1000
+
 print va400 vb400 vc400 vd400 ve vf ve400 vf400
+print vcmi_ripple_mv vocm_ripple_mv
 print err_a err_b err_c err_d rev_e rev_f
 print err_mv
 print rev_mv
