@@ -91,7 +91,7 @@ xana  clk amp_a track unity zthr fast_a fast_b vinp vinn vrefp vrefn
 * periods to bring them back (doc/design_notes.rst 4.14). These switches
 * hold cmc at vbn, the outputs at vocm and the OTA inputs at vcmi for the
 * operating point, where a settled CMFB holds them, and open 1 ns into the
-* transient.
+* transient. The OTA drags vocm and vcmi off their levels there (4.19).
 vini  ini 0 pwl(0 1 1n 1 2n 0)
 sini1 xana.xcore.cmc xana.vbn  ini 0 sinit
 sini2 outp           xana.vocm ini 0 sinit

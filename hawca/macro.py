@@ -55,7 +55,9 @@ def power_on(prefix, outp, outn):
     mode). Starting from there, the low-power core decks crawled at slow and
     fast. These switches hold cmc at vbn, the outputs at vocm and the OTA
     inputs at vcmi for the operating point, where a settled CMFB holds them,
-    and open 1 ns into the transient."""
+    and open 1 ns into the transient. vocm and vcmi are bias outputs of high
+    impedance, and the OTA drags them off their levels at the operating
+    point (doc/design_notes.rst 4.19)."""
     return [
         "* power-on state, released at 1 ns",
         "vini  ini 0 pwl(0 1 1n 1 2n 0)",
