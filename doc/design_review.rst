@@ -283,9 +283,9 @@ plan review). The table gives each finding and its state.
      - With the core's leaf blocks as cells, the array, the top-plate
        wiring and the output bus stay schematic.
      - serious
-     - Only the capacitor array is drawn, with the project's LU.b and
-       wide-metal check; the rest of the core and the layout rows are
-       listed.
+     - The core is drawn except the OTA, clean in the kit's DRC decks and
+       matched in LVS by hand, with the project's LU.b and wide-metal
+       check; the OTA, the extracted runs and the layout rows are listed.
      - ``signoff/mdac_core.toml`` once drawn; listed.
    * - 14
      - A delay shared by both bootstrap edges holds the plate grounded at

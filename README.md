@@ -81,9 +81,11 @@ make setup test
 ```
 
 `.ci/run` runs the second command after installing `make` and `patch`.
-`make layout` draws the capacitor array of the MDAC core into
+`make layout` draws the MDAC core, all but its OTA, into
 `build/gds/mdac_core.gds`, and `make rules` checks it against LU.b and the
 wide-metal spacing rules with `layout/rules.py`; `make test` runs both.
+`make crossings` runs the block benches at four crossings of the ranges,
+recorded in `doc/design_review.rst`.
 `make mode-change` runs the whole macro at typical while FAST and CLK change
 together in mid-frame, both ways; its result is recorded in
 `doc/design_review.rst`.
