@@ -91,13 +91,16 @@ xana  clk amp_a track unity zthr fast_a fast_b vinp vinn vrefp vrefn
 * periods to bring them back (doc/design_notes.rst 4.14). These switches
 * hold cmc at vbn, the outputs at vocm and the OTA inputs at vcmi for the
 * operating point, where a settled CMFB holds them, and open 1 ns into the
-* transient. The OTA drags vocm and vcmi off their levels there (4.19).
+* transient. They take buffered copies of vocm and vcmi, which the OTA
+* dragged off their levels when tied to them directly (4.19).
 vini  ini 0 pwl(0 1 1n 1 2n 0)
 sini1 xana.xcore.cmc xana.vbn  ini 0 sinit
-sini2 outp           xana.vocm ini 0 sinit
-sini3 outn           xana.vocm ini 0 sinit
-sini4 xana.xcore.xp  xana.vcmi ini 0 sinit
-sini5 xana.xcore.xn  xana.vcmi ini 0 sinit
+eini1 ini_cm  0 xana.vocm 0 1
+eini2 ini_cmi 0 xana.vcmi 0 1
+sini2 outp           ini_cm  ini 0 sinit
+sini3 outn           ini_cm  ini 0 sinit
+sini4 xana.xcore.xp  ini_cmi ini 0 sinit
+sini5 xana.xcore.xn  ini_cmi ini 0 sinit
 .model sinit sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 * 100 pS from every node to ground lets the operating point converge, as

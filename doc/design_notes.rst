@@ -462,21 +462,23 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    load and were not paired. None is taken. Without the warm-up frame
    the first frame's r0 moved by 0.18 mV at typ, so the warm-up stays.
 
-4.19 Power-on switches drag VOCM and VCMI
-   The power-on switches of 4.14 tie the outputs to vocm and the OTA inputs
-   to vcmi for the operating point. Both are bias outputs of high
+4.19 Power-on switches that dragged VOCM and VCMI
+   The power-on switches of 4.14 tied the outputs to vocm and the OTA
+   inputs to vcmi for the operating point. Both are bias outputs of high
    impedance, and with cmc held at vbn the OTA's outputs are not at their
    working level, so the operating point of ``settle`` at typ in fast mode
-   holds outp, outn and vocm at 1.001 V and vcmi at 0.502 V (design 0.60 V
-   and 0.30 V); that operating point converged only by source stepping.
-   The core therefore starts near its working point only in cmc and in the
-   charge on the CMFB capacitors, and VOCM and VCMI recover after the
-   switches open at 1 ns. Under switching in the last seven cycles of that
-   run VCMI averaged 0.30167 V with 68.8 mV peak to peak and VOCM 0.60169 V
-   with 14.6 mV. The fix is to tie the outputs and the OTA inputs to stiff
-   bench levels of VDD/2 and the bias's VCMI level for the operating point,
-   which changes the start of every core and whole-macro deck and has not
-   been run yet.
+   held outp, outn and vocm at 1.001 V and vcmi at 0.502 V (design 0.60 V
+   and 0.30 V), and converged only by source stepping. The core started
+   near its working point only in cmc and in the CMFB capacitors. The
+   switches now take copies of vocm and vcmi from unit-gain controlled
+   sources, which load neither node. The same operating point then holds
+   vocm at 0.6017 V, vcmi at 0.3017 V and outp at 0.6019 V, and converges
+   directly. ``settle`` at typ in fast mode gave 0.060 mV and a reversal of
+   0.212 mV (0.041 mV and 0.223 mV before), and ``conv`` at slow_cold in
+   low-power mode 1 code and a sum error of 1 (3 codes and 7 in the sign-off
+   run before, with its 206 read for 203 now read right). Under switching in
+   the last seven cycles of that settle run VCMI averaged 0.30169 V with
+   69.0 mV peak to peak and VOCM 0.6017 V with 14.7 mV.
 
 5. Layout of the MDAC Core
 ==========================

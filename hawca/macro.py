@@ -56,16 +56,19 @@ def power_on(prefix, outp, outn):
     fast. These switches hold cmc at vbn, the outputs at vocm and the OTA
     inputs at vcmi for the operating point, where a settled CMFB holds them,
     and open 1 ns into the transient. vocm and vcmi are bias outputs of high
-    impedance, and the OTA drags them off their levels at the operating
-    point (doc/design_notes.rst 4.19)."""
+    impedance, which the OTA dragged to 1.0 V and 0.5 V when tied to them
+    directly, so the switches take buffered copies of them
+    (doc/design_notes.rst 4.19)."""
     return [
         "* power-on state, released at 1 ns",
         "vini  ini 0 pwl(0 1 1n 1 2n 0)",
+        f"eini1 ini_cm  0 {prefix}vocm 0 1",
+        f"eini2 ini_cmi 0 {prefix}vcmi 0 1",
         f"sini1 {prefix}xcore.cmc {prefix}vbn  ini 0 sinit",
-        f"sini2 {outp} {prefix}vocm ini 0 sinit",
-        f"sini3 {outn} {prefix}vocm ini 0 sinit",
-        f"sini4 {prefix}xcore.xp {prefix}vcmi ini 0 sinit",
-        f"sini5 {prefix}xcore.xn {prefix}vcmi ini 0 sinit",
+        f"sini2 {outp} ini_cm  ini 0 sinit",
+        f"sini3 {outn} ini_cm  ini 0 sinit",
+        f"sini4 {prefix}xcore.xp ini_cmi ini 0 sinit",
+        f"sini5 {prefix}xcore.xn ini_cmi ini 0 sinit",
         ".model sinit sw vt=0.5 vh=0.1 ron=10 roff=1e13",
     ]
 
