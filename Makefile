@@ -23,11 +23,11 @@ build: rtl synth
 # ---------------------------------------------------------------------------
 # layout of the MDAC core, drawn with the kit's PCells through KLayout
 # ---------------------------------------------------------------------------
-LAYOUT_CELLS = mdac_core tgate bootswitch cmfb
+LAYOUT_CELLS = mdac_core tgate bootswitch cmfb ota
 
 layout: build/gds/mdac_core.gds
 
-build/gds/mdac_core.gds: layout/mdac_core.py spice/tgate.spice spice/bootswitch.spice spice/cmfb.spice
+build/gds/mdac_core.gds: layout/mdac_core.py spice/tgate.spice spice/bootswitch.spice spice/cmfb.spice spice/ota.spice
 	$(PYTHON) layout/mdac_core.py
 
 # ---------------------------------------------------------------------------

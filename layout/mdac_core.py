@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# mdac_core.py : drawn MDAC core, capacitor array and switch cells
+# mdac_core.py : drawn MDAC core, capacitor array, switch cells and OTA
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -121,6 +121,65 @@ TRACK_PITCH = 0.5
 ISLAND      = 2.4          # Metal5 under the top-plate tab
 ISLAND_GAP  = 1.0          # island to its own bottom plate
 CAP_GAP     = 1.5          # Metal5 between capacitors, and row to island
+
+# OTA: the NMOS row and the PMOS sources below a channel, the other PMOS turned
+# over above it. Each half is listed from its outer end to the axis. The right
+# half is its mirror image with the p and n twins swapped, so every set reads
+# ABBA in each half and is common-centroid about the axis. xm9 and xm10 are
+# drawn as 20 fingers of 5 um instead of 25 of 4 um, because each half must
+# hold an equal share (50 um) of both. Width and length match the schematic.
+OTA_SOURCES = ["xm9   p 25  0.5  5  srcn  vbp  vdd   vdd",
+               "xm10  p 25  0.5  5  srcp  vbp  vdd   vdd",
+               "xm10  p 25  0.5  5  srcp  vbp  vdd   vdd",
+               "xm9   p 25  0.5  5  srcn  vbp  vdd   vdd"]
+OTA_PMOS    = ["xm7   p 20  0.6  2  outn  vbpc srcn  vdd",
+               "xm8   p 20  0.6  2  outp  vbpc srcp  vdd",
+               "xm8   p 20  0.6  2  outp  vbpc srcp  vdd",
+               "xm7   p 20  0.6  2  outn  vbpc srcn  vdd",
+               "xm13  p 1   1    1  gcn   vbp  vdd   vdd",
+               "xm14  p 1   1    1  gcp   vbp  vdd   vdd",
+               "xm14  p 1   1    1  gcp   vbp  vdd   vdd",
+               "xm13  p 1   1    1  gcn   vbp  vdd   vdd",
+               "xmt   p 100 0.5  25 tail  vbp  vdd   vdd"]
+OTA_PAIR    = ["xm1   p 16  0.13 4  foldn inp  tail  tail",
+               "xm2   p 16  0.13 4  foldp inn  tail  tail",
+               "xm2   p 16  0.13 4  foldp inn  tail  tail",
+               "xm1   p 16  0.13 4  foldn inp  tail  tail"]
+OTA_NMOS    = ["xm3   n 15  0.5  3  foldn cmc  vss   vss",
+               "xm4   n 15  0.5  3  foldp cmc  vss   vss",
+               "xm4   n 15  0.5  3  foldp cmc  vss   vss",
+               "xm3   n 15  0.5  3  foldn cmc  vss   vss",
+               "xm5   n 10  0.2  2  outn  gcn  foldn vss",
+               "xm6   n 10  0.2  2  outp  gcp  foldp vss",
+               "xm6   n 10  0.2  2  outp  gcp  foldp vss",
+               "xm5   n 10  0.2  2  outn  gcn  foldn vss",
+               "xm11  n 5   0.3  1  gcn   foldn vss  vss",
+               "xm12  n 5   0.3  1  gcp   foldp vss  vss",
+               "xm12  n 5   0.3  1  gcp   foldp vss  vss",
+               "xm11  n 5   0.3  1  gcn   foldn vss  vss"]
+OTA_TWINS   = {"inp": "inn", "foldn": "foldp", "outn": "outp", "gcn": "gcp", "srcn": "srcp"}
+
+# Metal3 tracks in three bands, each from the bottom as (net, width). The NMOS
+# reach the low band, the sources the middle band and the turned-over PMOS the
+# high band, so that no riser from below meets one from above. Metal2 jumpers
+# join a net's tracks in two bands, at the axis or beyond the outer ends.
+# Twins lie on adjacent tracks, so that both cross the same other tracks.
+# Every track carries under 0.35 mA/um (vdd and vss 0.55 mA, tail and folding
+# nodes 0.27 mA, sources and outputs 0.13 mA).
+OTA_BANDS = {"low":    [("vbnc", 0.24), ("vss", 2.0), ("cmc", 0.24), ("foldn", 0.8), ("foldp", 0.8),
+                        ("gcn", 0.24), ("gcp", 0.24), ("outn", 0.5), ("outp", 0.5)],
+             "middle": [("vdd", 2.0), ("srcn", 0.6), ("srcp", 0.6), ("vbp", 0.24)],
+             "high":   [("vbpc", 0.24), ("outn", 0.5), ("outp", 0.5), ("srcn", 0.6), ("srcp", 0.6),
+                        ("gcn", 0.24), ("gcp", 0.24), ("vbp", 0.24), ("foldn", 0.8), ("foldp", 0.8),
+                        ("inp", 0.24), ("inn", 0.24), ("tail", 1.0), ("vdd", 2.0)]}
+OTA_AXIS_JUMPERS = [("foldn", 0.5), ("outn", 1.5), ("gcn", 2.5)]                # left of the axis, low to high
+OTA_END_JUMPERS  = [("srcn", 0.0), ("srcp", 1.0), ("vbp", 2.0), ("vdd", 3.0)]   # beyond the left end, middle to high
+
+WELL_GAP  = 2.0            # vdd well to tail well, NW.b1
+AXIS_GAP  = 7.0            # Activ to Activ across the axis, room for the jumpers
+TRACK_GAP = 0.3
+BAND_GAP  = 0.6
+JUMPER    = 0.7
 
 
 # ---------------------------------------------------------------------------
@@ -542,6 +601,125 @@ def cmfb(layout):
 
 
 # ---------------------------------------------------------------------------
+# OTA
+# ---------------------------------------------------------------------------
+def twin(net):
+    pairs = {**OTA_TWINS, **{p: n for n, p in OTA_TWINS.items()}}
+    return pairs.get(net, net)
+
+
+def device_right(cell):
+    return max(box.right for box in boxes(cell, ACTIV) if box.bottom > TIE_Y[1])
+
+
+def place_half(cell, parts, axis, turned, base=0):
+    """Parts of a half row at their x and their mirror images. Returns the pins of both,
+    the twins swapped on the right."""
+    pins = []
+    for part, x, part_pins in parts:
+        if turned:
+            left = db.DTrans(db.DTrans.M0, db.DVector(x, base))
+            right = db.DTrans(db.DTrans.R180, db.DVector(2 * axis - x, base))
+        else:
+            left = db.DTrans(db.DVector(x, 0))
+            right = db.DTrans(db.DTrans.M90, db.DVector(2 * axis - x, 0))
+        for trans, rename in ((left, str), (right, twin)):
+            cell.insert(db.DCellInstArray(part.cell_index(), trans))
+            for net, px, py in part_pins:
+                point = trans * db.DPoint(px, py)
+                pins.append((rename(net), point.x, point.y))
+    return pins
+
+
+def band_levels(bottom):
+    """{(band, net): (centre, width)} of the OTA's tracks, and the top of the channel."""
+    levels, y = {}, bottom
+    for band, tracks in OTA_BANDS.items():
+        for net, width in tracks:
+            levels[band, net] = (y + width / 2, width)
+            y += width + TRACK_GAP
+        y += BAND_GAP - TRACK_GAP
+    return levels, y - BAND_GAP
+
+
+def jumper(cell, levels, spans, net, x, bands):
+    """Metal2 from a net's track in one band to its track in another, Via2 rows as wide as each."""
+    ends = []
+    for band in bands:
+        centre, width = levels[band, net]
+        rows = max(1, int((width - 0.29) / 0.41) + 1)
+        vias(cell, VIA2, x, centre, 0.19, 0.41, 2, rows)
+        ends += [centre - (rows - 1) * 0.205 - 0.145, centre + (rows - 1) * 0.205 + 0.145]
+        spans[band, net] += [x - 0.2, x + 0.2]
+    rect(cell, METAL2, x - JUMPER / 2, min(ends), x + JUMPER / 2, max(ends))
+
+
+def ota_channel(cell, pins, levels, axis):
+    """Metal2 risers from the pins, given as {band: [(net, x, y)]}, onto Metal3 tracks."""
+    spans = {}
+    for band, band_pins in pins.items():
+        for net, x, y in band_pins:
+            level = levels[band, net][0]
+            vias(cell, VIA1, x, y, 0.19, 0)
+            rect(cell, METAL2, x - 0.1, min(y, level) - 0.145, x + 0.1, max(y, level) + 0.145)
+            vias(cell, VIA2, x, level, 0.19, 0)
+            spans.setdefault((band, net), []).append(x)
+
+    outer = min(x for band_pins in pins.values() for _, x, _ in band_pins) - 0.1 - TRACK_GAP - JUMPER / 2
+    for net, offset in OTA_AXIS_JUMPERS:
+        jumper(cell, levels, spans, net, axis - offset, ("low", "high"))
+        jumper(cell, levels, spans, twin(net), axis + offset, ("low", "high"))
+    for net, offset in OTA_END_JUMPERS:
+        jumper(cell, levels, spans, net, outer - offset, ("middle", "high"))
+        jumper(cell, levels, spans, twin(net), 2 * axis - outer + offset, ("middle", "high"))
+
+    # vbnc has no device here, but the lvs check wants every port on a drawn
+    # shape, so it gets a stub at the left end of its own track.
+    left = min(x for (band, _), reach in spans.items() if band == "low" for x in reach)
+    spans["low", "vbnc"] = [left, left + 0.6]
+
+    # The middle band stops short of the axis, because the high band joins the halves.
+    for (band, net), reach in spans.items():
+        centre, width = levels[band, net]
+        sides = [reach] if band != "middle" else [[x for x in reach if x < axis], [x for x in reach if x > axis]]
+        for side in sides:
+            rect(cell, METAL3, min(side) - 0.2, centre - width / 2, max(side) + 0.2, centre + width / 2)
+
+    names, labelled = ports("ota"), set()
+    for (band, net), reach in sorted(spans.items()):
+        if net in names and net not in labelled:
+            label(cell, METAL3, net, min(reach), levels[band, net][0])
+            labelled.add(net)
+
+
+def ota(layout):
+    """Sources and NMOS below the channel; PMOS cascodes, booster loads, tail and pair
+    turned over above it. Both levels are mirrored about one axis through the pair."""
+    cell = layout.create_cell("ota")
+    nmos, nmos_pins = row(layout, "ota_nmos", OTA_NMOS)
+    sources, source_pins = row(layout, "ota_sources", OTA_SOURCES)
+    pmos, pmos_pins = row(layout, "ota_pmos", OTA_PMOS)
+    pair, pair_pins = row(layout, "ota_pair", OTA_PAIR)
+
+    # wells of other nets WELL_GAP apart, axis past the pair
+    pair_x = pmos.dbbox().right + WELL_GAP - pair.dbbox().left
+    axis = pair_x + device_right(pair) + AXIS_GAP / 2
+    nmos_x = axis - AXIS_GAP / 2 - device_right(nmos)
+    sources_x = nmos_x + nmos.dbbox().left - WELL_GAP - sources.dbbox().right
+
+    pins = {"low": place_half(cell, [(nmos, nmos_x, nmos_pins)], axis, False),
+            "middle": place_half(cell, [(sources, sources_x, source_pins)], axis, False)}
+    bottom = max(y for band_pins in pins.values() for _, _, y in band_pins) + 0.145 + CHANNEL
+    levels, top = band_levels(bottom)
+
+    reach = max(y for _, _, y in pmos_pins + pair_pins) + 0.145
+    pins["high"] = place_half(cell, [(pmos, 0, pmos_pins), (pair, pair_x, pair_pins)], axis, True,
+                              top + CHANNEL + reach)
+    ota_channel(cell, pins, levels, axis)
+    return cell
+
+
+# ---------------------------------------------------------------------------
 # build
 # ---------------------------------------------------------------------------
 def main():
@@ -556,7 +734,7 @@ def main():
     rings = [trim_group(top, units["cmim_trim"], (column + 1) * PITCH_X + LARGE / 2, suffix)
              for column, suffix in enumerate(TRIM_SIDES)]
     tie_rings(top, rings)
-    cells = [top] + [draw(layout) for draw in (tgate, bootswitch, cmfb)]
+    cells = [top] + [draw(layout) for draw in (tgate, bootswitch, cmfb, ota)]
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
