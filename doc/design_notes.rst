@@ -428,10 +428,10 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
 5. Layout of the MDAC Core
 ==========================
 
-The capacitor array and the leaf cells of the switches and the CMFB are
-drawn by ``layout/mdac_core.py`` (``make layout``). Each leaf cell is a top
-cell of its own in ``build/gds/mdac_core.gds``, beside mdac_core, which
-still holds the array alone. The OTA is not drawn yet. The figures come
+The capacitor array, the leaf cells of the switches and the CMFB, and the
+OTA are drawn by ``layout/mdac_core.py`` (``make layout``). Each leaf cell
+is a top cell of its own in ``build/gds/mdac_core.gds``, beside mdac_core,
+which still holds the array alone. The figures come
 from the kit's two KLayout DRC decks (``ihp-sg13g2.drc`` and
 ``sg13g2_maximal.drc``, on one thread) and from a Magic extraction of each
 cell alone, not from the sign-off's extraction of the whole core.
@@ -507,3 +507,55 @@ cell alone, not from the sign-off's extraction of the whole core.
    wiring: 9.4 fF on outp and on outn, 15.0 fF on rtp and on rtn, and
    12.5 fF on rbp and on rbn. cmc, which spans both halves, carries
    18.8 fF.
+
+5.9 OTA
+   The OTA measures 137.48 um by 45.46 um and holds 58 PCell instances of
+   the 15 MOS of ``spice/ota.spice``. The NMOS and the PMOS sources (xm9,
+   xm10) sit below a channel of Metal3 tracks, and the other PMOS are turned
+   over above it. In the upper row the PMOS cascodes sit at the outer ends,
+   then the booster loads (xm13, xm14) and a half of the tail on each side of
+   the input pair, whose own NWell is tied to tail. The lower row holds the
+   sources at the outer ends and the sinks, NMOS cascodes and boosters in the
+   middle.
+
+   Both rows are mirrored about one axis through the input pair, with the p
+   and n devices swapped in the mirror image. Every matched set is split into
+   units that read ABBA in each half (four units of 16 um for xm1 and xm2),
+   so each set is common-centroid and the two sides see the same
+   surroundings. xm9 and xm10 are drawn as 20 fingers of 5 um instead of 25
+   of 4 um, because each half must hold 50 um of both. Their width and length
+   are the schematic's, and the junction areas differ slightly from its as
+   and ad.
+
+   The channel has three bands. Risers from the NMOS end in the low band,
+   those from the sources in the middle band and those from the turned-over
+   PMOS in the high band, so no riser from below meets one from above. Metal2 jumpers 0.7 um wide join the
+   bands, for foldp, foldn, outp, outn, gcp and gcn at the axis and for the
+   sources' nets beyond the outer ends. The p and n twins lie on adjacent
+   tracks. vdd and vss are 2 um wide, tail 1 um and the folding nodes
+   0.8 um, so no track carries more than 0.35 mA/um in fast mode. vbnc has
+   no device in the cell, but the lvs check refuses a port without a label,
+   so vbnc is a labelled Metal3 stub 1 um long.
+
+   The cell gave zero violations in both decks, ``layout/rules.py`` found it
+   clean, and netgen matched it uniquely through ``signoff extract`` against
+   the schematic without its cparasitic wire estimates. Magic gives the
+   following wiring capacitance of each net, coupling to every other net
+   included. The outputs differ by the tracks beside them, which are not the
+   same for the two twins of a pair.
+
+   ======  =========  =========  ==========
+   Nets    p (fF)     n (fF)     p - n (fF)
+   ======  =========  =========  ==========
+   out     69.9       73.6       -3.6
+   fold    104.3      104.2      +0.1
+   in      26.2       26.4       -0.2
+   gc      78.2       78.1       +0.1
+   src     114.2      117.7      -3.5
+   ======  =========  =========  ==========
+
+   The folding nodes carry about 20 times the 5 fF that the schematic
+   estimates. Most of it couples to tail (31 fF) along the input pair's
+   fingers and risers, and to vss and the other fold node (17 fF each). The
+   outputs carry about 7 times the 10 fF estimated, which is still small
+   beside the 3.1 pF load.
