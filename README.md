@@ -81,8 +81,8 @@ make setup test
 ```
 
 `.ci/run` runs the second command after installing `make` and `patch`.
-`make layout` draws the MDAC core, all but its OTA, into
-`build/gds/mdac_core.gds`, and `make rules` checks it against LU.b and the
+`make layout` draws the MDAC core into `build/gds/mdac_core.gds`, with
+the OTA as a cell of its own that is not yet placed in the core, and `make rules` checks it against LU.b and the
 wide-metal spacing rules with `layout/rules.py`; `make test` runs both.
 `make crossings` runs the block benches at four crossings of the ranges,
 recorded in `doc/design_review.rst`.
