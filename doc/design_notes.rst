@@ -741,3 +741,102 @@ extract``, not from a sign-off run of the core's own configuration.
    fingers and risers, and to vss and the other fold node (17 fF each). The
    outputs carry about 7 times the 10 fF estimated, which is still small
    beside the 3.1 pF load.
+
+5.16 Loop and settling with the extracted wiring
+   The loop and settle benches were run with the drawn core in place of
+   the schematic core, as a design look outside sign-off. The core without
+   its OTA was extracted by ``signoff extract`` (capacitance only) against
+   the scratch schematic of 5.14 and matched it uniquely. The schematic OTA
+   was then connected to the extracted xp, xn, cmc, outp and outn, so the
+   wrapped netlist has the pins of ``spice/mdac_core.spice``. The OTA kept
+   its own 10 fF output and 5 fF folding-node estimates, because they stand
+   for wiring inside the OTA slot, which is not drawn. The settle deck ran
+   unchanged, with the wrapped netlist listed as the mdac_core cell of a
+   scratch copy of ``signoff/hawca.toml``.
+
+   The loop deck builds its core from the pairs, so a scratch copy of it
+   holds the extracted core and the OTA apart, cut at the OTA's outputs as
+   before. That core contains its bootstrap switches. Each gate that the
+   bench turns on is driven by a source that floats on the switch's signal,
+   as the charged boost capacitor holds it, and the bench drives the
+   enables. A source to ground there would hang each 400 fF boost capacitor
+   on the output. The same scratch deck was also run with the schematic
+   core and its estimates (given after the table). That fixture moves the
+   margins by at most 0.5 degrees from ``benches/loop.sp``, so the
+   differences that remain come from the wiring.
+
+   The figures below are from the schematic runs of ``benches/loop.sp`` and
+   ``benches/settle.sp`` and from the runs with the extracted core without
+   the OTA plus the schematic OTA, in fast mode unless low-power is named.
+   The UGF column gives the lowest and highest of the four loop states.
+
+   ======  =========  ==========  ===========  ===========  ============
+   Bench   Corner     Mode        Figure       Schematic    Extracted
+   ======  =========  ==========  ===========  ===========  ============
+   loop    typ        fast        pm_deg       75.5         78.9
+   loop    typ        fast        cm_pm_deg    81.2         82.6
+   loop    typ        fast        UGF (MHz)    54 to 308    45 to 194
+   loop    typ        low-power   pm_deg       79.7         81.4
+   loop    typ        low-power   cm_pm_deg    81.1         81.3
+   loop    slow_cold  fast        pm_deg       75.9         79.1
+   loop    slow_cold  fast        cm_pm_deg    81.4         82.6
+   loop    slow_cold  fast        UGF (MHz)    40 to 232    33 to 148
+   loop    slow_cold  low-power   pm_deg       80.0         81.8
+   loop    slow_cold  low-power   cm_pm_deg    80.4         80.8
+   settle  typ        fast        err_mv       0.041        0.137
+   settle  typ        fast        rev_mv       0.22         0.075
+   settle  slow_cold  fast        err_mv       8.95         17.2
+   settle  slow_cold  fast        rev_mv       67.2         157.7
+   ======  =========  ==========  ===========  ===========  ============
+
+   The fixture run with the schematic core gave pm_deg of 75.9 and 79.9
+   at typ and 76.3 and 80.2 at slow_cold (fast and low-power mode), and
+   cm_pm_deg of 80.3 to 81.4.
+
+   The wiring costs no loop margin. The extra load lowers the unity-gain
+   frequency by about 37 % in the unity hold of ph2 and by 17 to 18 % in
+   the gain-2 hold of ph1, the slowest state. That moves it further below
+   the OTA's folding-node poles, so the phase margin rises by 1.6 to 3.4
+   degrees. The cost is in the settling, which follows the slower loop.
+   The settle error at typ triples but stays far under its 2 mV limit, and
+   the reversal there is smaller than on the schematic. At slow_cold the
+   error nearly doubles, with the gain-2 step to +0.5 V still the last to
+   settle, and the unity steps grow from 4.9 and 4.8 mV to 15.0 and
+   15.6 mV. The reversal at slow_cold grows from 67.2 to 157.7 mV.
+
+   In the unity hold every bottom-plate net of the amplifying pair follows
+   the output, so its wiring loads the OTA as the output's own does. From
+   the extracted capacitances, with couplings between the p and n sides
+   counted twice and every net that does not follow the output taken as
+   fixed, the differential load on each output is about 540 fF in ph2 and
+   700 fF in ph1, where pair B's C2 and trim bus sample the output too.
+   The estimates give 100 fF and 130 fF. The p side of the ph2 unity hold
+   divides as follows, in fF.
+
+   ==================  ========  ==========================================
+   Net                 Load      Largest parts
+   ==================  ========  ==========================================
+   outp                223       vss 60.9, pair B's trim bus 23.3,
+                                 outn 9.2 (18.5 counted twice),
+                                 pair A's trim bus btn_a 7.0 (14.0)
+   b1p_a               92        vss 33.2, b1n_a 9.8 (19.6)
+   btp_a               73        vss 12.3, pair B's trim bus 10.1
+   b2bp_a              66        b2an_a 8.6 (17.1), b2bn_a 6.5 (12.9)
+   b2ap_a              47        b2bn_a 6.7 (13.4)
+   c1g_ap, c2g_ap      40        bootstrap gates, moved with the output
+   ==================  ========  ==========================================
+
+   The output lanes carry the largest single part (60.9 fF to vss on outp,
+   62.3 fF on outn), and each output couples to pair B's trim bus by
+   23.3 fF (30.2 fF on the n side), which loads the output whenever that
+   bus is not switched onto it. The p and n bottom-plate nets of a pair couple to
+   each other by 6.5 to 9.8 fF, which counts twice in the differential
+   load. These are where tightening the layout pays. The summing node of
+   the amplifying pair carries about 135 fF of differential load (46.6 fF
+   to vss, 22.3 fF to its n twin counted twice and 24.3 fF to pair B's top
+   plate) against 35 fF estimated. Against the pair's 2 pF that costs only
+   about 5 % of the feedback factor in the unity hold.
+
+   Settle was not run in low-power mode, and neither bench was run at slow
+   or fast with the extracted core. These runs came before the buffered
+   power-on levels of 4.19.
