@@ -236,8 +236,27 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
      (12.9 mV), and its pair difference at typ was 0.11 to 0.13 % with no
      mismatch, against the 0.1 % of ``pair_match``.
 
-   The next attempt starts from the fourth, run with the power-on state of
-   4.14 at every corner, with the pair difference brought under 0.1 %.
+   - The fourth attempt again, with the power-on state of 4.14, at every
+     corner and mode (kept on the branch ``r4-booster-pair``, whose note
+     4.5 holds the full table; schematic, ``signoff sim``, no mismatch
+     samples). ``ota_op`` gave 58.4 dB or more at the worse edge and 62.4 dB
+     or more at mid-swing, ``loop`` 67.9 to 74.5 degrees, and ``settle`` at
+     slow_cold 2.67 mV with a reversal of 54.2 mV. But the reversal rose to
+     0.99 mV at typ and failed at fast (1.64 mV and 1.36 mV), the trim at
+     typ in low-power mode stopped on "Timestep too small" in the deck and
+     its rerun, the pair difference at typ was 0.112 %, and ``conv`` at
+     slow_cold missed by 15 and 14 codes: in a warm-up frame comp_hi did not
+     flip on a 0.293 V residue, the residues ran to the rail, and the next
+     unity hold carried the slow_cold reversal error. The pair difference
+     follows the summing-node capacitance (the 384 um input pair's gate or
+     a plain 400 fF capacitor alike, core deck at typ). A 96 um input pair
+     brought it to 0.044 %, the reversal at fast to 0.67 mV and conv at
+     slow_cold in fast mode to 4 codes, with 56.2 dB at the worse edge and
+     60.1 dB at mid-swing at slow; its other corners were not run.
+
+   None of these is taken. The booster-pair OTA with the narrow pair is the
+   base of the next attempt, once the comparator holds its threshold at
+   slow_cold (R3), which the conv misses above lean on.
 
 4.6 Time step collapse with the booster-pair OTA
    With trtol 14 (xtrtol 14 in the whole-macro decks) and the OTA of 4.5,
