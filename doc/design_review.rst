@@ -230,15 +230,19 @@ has the detail.
        held the worse edge at 54.7 dB or more at every corner and mode,
        but the whole-macro decks could not be run with it inside the time
        cap (design notes 4.5 and 4.6). The same OTA with stable boosters
-       held 58.4 dB and converted at typ, but has not been run at every
-       corner with the core's power-on state (4.14); the first OTA stays.
+       held 58.4 dB and converted at typ; run at every corner with the
+       power-on state it failed the reversal at fast, stopped the trim at
+       typ in low-power mode and missed conv at slow_cold by 15 codes, on a
+       comparator that did not flip there (design notes 4.5). The first
+       OTA stays.
      - ``ota_op`` at each edge, row ``ota_swing_gain``, listed.
    * - R5
      - No bench applied a full-scale reversal.
      - ``settle`` applies -0.5 V held by pair B to +0.5 V and back. No
        output zeroing switch: at typ the reversal lands within 0.25 mV of
        the hold from zero without one; at slow_cold in fast mode it has
-       not settled at 40 ns (67.2 mV), which is listed.
+       not settled at 40 ns (66.6 mV), which is listed. The same history
+       moves pair B's trim gain there (design notes 4.17).
      - ``settle``, row ``reversal``.
    * - R6
      - ``startup`` held slow_cold to the typical design current.
