@@ -34,34 +34,32 @@ clocks.
 
 The table below gives each row with its figure at typical in fast mode and
 its worst figure over the four corners and both modes. Every figure is from
-the schematic netlists (only the capacitor array is drawn). Figures marked
-(b) are from `signoff sim signoff/hawca.toml BENCH` runs of this version, with
-the core started from its working point (design notes 4.14); the others are
-from the sign-off run of the version before, and those marked (c) from the
-sign-off run of this version's CI. Every row that is not met, or
-not built yet, stands in `signoff/pending`.
+the schematic netlists, from the sign-off run of this version's CI (commit
+named in the closing note of issue 6); the core is drawn except its OTA,
+but no row is judged on the extracted core yet. Every row that is not met,
+or not built yet, stands in `signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
 |-----|-------|--------------------|-------|-------|-------|
-| conv, 16 DC inputs after trim | at most 1 code | 0 (c) | 4 (c); 3 in low power | slow_cold, fast | open |
-| sine_typ, near-Nyquist sine | at most 1 code | 1 (b) | 1 | typ | met |
-| pm, differential loop | at least 55 deg | 75.5 (b) | 74.0 | fast, fast | met |
-| cm_pm, CM loop | at least 45 deg | 81.2 (b) | 79.4 | fast, low power | met |
-| settle, error 40 ns after a step | at most 2 mV | 0.041 (b) | 8.81 (b); no figure at slow (solver) | slow_cold | open |
+| conv, 16 DC inputs after trim | at most 1 code | 0 | 2 | slow_cold, fast | open |
+| sine_typ, near-Nyquist sine | at most 1 code | 1 | 1 | typ | met |
+| pm, differential loop | at least 55 deg | 75.5 | 74.0 | fast, fast | met |
+| cm_pm, CM loop | at least 45 deg | 81.2 | 79.4 | fast, low power | met |
+| settle, error 40 ns after a step | at most 2 mV | 0.060 | 8.62 | slow_cold | open |
 | startup | at most 10 us | 0.91 | current 78 % of design | slow, fast | open |
 | power_fast | at most 1.2 mW | 0.724 | | typ | met |
 | power_lp | at most 0.2 mW | 0.127 (low power) | | typ | met |
-| gain_err_untrimmed, reported | | printed by trim (b) | | | reported |
-| gain_err_trimmed, reported | | 0.041 % (b) | 1.41 % (b) | slow_cold, fast | reported |
-| conv_sum (project) | at most 1 | 1 (c) | 9 (c) | slow_cold, fast | open |
+| gain_err_untrimmed, reported | | 0.241 % | 1.69 % | slow_cold, fast | reported |
+| gain_err_trimmed, reported | | 0.043 % | 1.01 % | slow_cold, fast | reported |
+| conv_sum (project) | at most 1 | 1 | 3 | slow_cold, fast | open |
 | sine_sum (project) | at most 1 | 1 | 1 | typ | met |
 | overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
-| reversal (project), hold after a full-scale residue of opposite sign | at most 1 mV | 0.22 (b) | 67.2 (b) | slow_cold, fast | open |
+| reversal (project), hold after a full-scale residue of opposite sign | at most 1 mV | 0.21 | 66.6 | slow_cold, fast | open |
 | device_voltage (project), bootstrap pairs | at most 1.6 V | 1.26 | 1.375 | fast | met |
 | ota_swing_gain (project), worse edge of the swing | at least 54 dB | 49.8 | 18.5 | slow_cold, fast | open |
 | comp_threshold, comp_threshold_lo (project) | within 40 mV | 130 | beyond 150 | slow_cold | open |
 | comp_offset (project), 10 mismatch samples | within 40 mV | 14.0 worst sample | | typ | met |
-| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.197 %, 0.050 % worst of 10 (b) | | typ | met |
+| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.197 %, 0.049 % worst of 10 | | typ | met |
 | dnl, missing_codes, dnl_mismatch, sndr, agree | model | not built | | | open |
 | logic, reset, route, slack | sequencer | not built | | | open |
 
