@@ -34,9 +34,9 @@ clocks.
 
 The table below gives each row with its figure at typical in fast mode and
 its worst figure over the four corners and both modes. Every figure is from
-the schematic netlists, from the sign-off run of this version's CI (commit
-named in the closing note of issue 6); the core is drawn except its OTA,
-but no row is judged on the extracted core yet. Every row that is not met,
+the schematic netlists, from a clean-clone `.ci/run` of this version. The
+core is drawn except its OTA, but no row is judged on the extracted core
+yet. Every row that is not met,
 or not built yet, stands in `signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
