@@ -37,11 +37,19 @@ meas tran ota_l avg i(vso) from=35u to=39u
 meas tran vcmi avg v(vcmi) from=15u to=19u
 meas tran vocm avg v(vocm) from=15u to=19u
 
-* mode switch: last exit from 10 % of the new tail current
+* mode switch: last time outside 10 % of the new tail current
+* Taken from the samples, so that a tail that never leaves the band gives a
+* switch time of zero instead of a failed measure.
 let edn = abs(itail - tail_l)/tail_l - 0.1
 let eup = abs(itail - tail_f)/tail_f - 0.1
-meas tran tdn when edn=0 cross=last from=20u to=39u
-meas tran tup when eup=0 cross=last from=40u to=60u
+let tdn = vecmax((edn gt 0)*(time gt 20u)*(time lt 39u)*time)
+let tup = vecmax((eup gt 0)*(time gt 40u)*time)
+if tdn < 20u
+  let tdn = 20u
+end
+if tup < 40u
+  let tup = 40u
+end
 
 let core_ua = core*1e6
 let tail_fast_ua = tail_f*1e6
