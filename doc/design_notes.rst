@@ -499,6 +499,71 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    the last seven cycles of that settle run VCMI averaged 0.30169 V with
    69.0 mV peak to peak and VOCM 0.6017 V with 14.7 mV.
 
+4.20 Start-up against a kicked reference (R11)
+   ``startup`` read the supply current of an OTA whose outputs were left
+   open, with the sinks on vbn and no CMFB. The outputs ran to a rail, so
+   the current at 50 us followed the error of the vbn replica rather than
+   the bias. It was held to the bias equation typed for each corner
+   (4.11), and the deck picked the corner by its supply and temperature.
+   At slow in fast mode it read 0.78 of that value, under the 0.8 check.
+
+   The deck now holds the OTA outputs at a copy of vocm from a unit-gain
+   controlled source, which loads no bias node, and reads the current of
+   the tail device xmt. A third copy of the bias and OTA in the same deck
+   is the reference. It is forced on by an initial condition of half the
+   supply on vn and vpc, and its xms3 has its threshold raised by 1.5 V
+   for the whole run, so that a start-up device that never releases cannot
+   feed it. The start time is the last sample at which the supply-ramp or
+   the forced-zero case lies outside 10 % of the reference's tail current.
+   The deck prints 999 when a case ends outside that band or when the
+   reference is under the floor. The floor is half of the bias equation,
+   I = 2 (1 - 1/sqrt(K))^2 / (mu Cox (W/L) R^2) with K = 4, and both the
+   reference's core branch (xmc1) and its tail must exceed it. R is read
+   from a copy of the core's rppd at 0.1 V, and mu Cox (W/L) from the
+   square-law slope of two diode copies of xmc1 at 2 uA and 8 uA, so the
+   deck needs neither the corner's name nor a designed current.
+
+   The figures below are from ``signoff sim`` of ``startup`` at each
+   corner in both modes (schematic, no mismatch). Both cases end at the
+   reference's tail current to five digits, and xms3 of the reference
+   carried no current that the deck could print. The core and its floor
+   do not depend on the mode.
+
+   ==========  ==========  =========  ===========  =========  =========  ==========
+   Corner      Mode        Ramp (us)  Forced (us)  Tail (uA)  Core (uA)  Floor (uA)
+   ==========  ==========  =========  ===========  =========  =========  ==========
+   typ         fast        0.91       0.10         269.3      8.05       3.04
+   typ         low power   1.08       0.45         36.6       8.05       3.04
+   slow        fast        0.91       0.12         235.9      7.84       3.43
+   slow        low power   1.12       0.49         32.8       7.84       3.43
+   slow_cold   fast        1.01       0.15         139.9      4.95       1.67
+   slow_cold   low power   1.80       0.75         19.3       4.95       1.67
+   fast        fast        0.90       0.07         293.0      7.81       2.46
+   fast        low power   1.06       0.34         39.3       7.81       2.46
+   ==========  ==========  =========  ===========  =========  =========  ==========
+
+   The deck was also run on scratch copies. With xms2 narrowed to 0.15 um,
+   so that xms3 never releases, both cases ended at 2.95 times the
+   reference at typ and 3.89 times at fast in fast mode, and the deck
+   printed 999. With the reference not kicked, its tail stayed at 0.3 nA
+   at slow_cold and the deck printed 999 from the floor. At typ the same
+   unkicked core, with xms3 disabled, left the zero state on leakage alone
+   within the run.
+
+   The ratio of eight between the modes is now the row ``mode_ratio`` on
+   ``tail_ratio`` of ``bias_op``, held to 7 to 9. Fast mode adds seven leg
+   units of 1/1 um to the one of low power, and the mirrors run at other
+   drain voltages in the two modes. ``bias_op`` gives 7.35 at typ, 7.18 at
+   slow, 7.26 at slow_cold and 7.45 at fast (schematic, ``signoff sim``),
+   and the limits allow one leg unit either way. The fault
+   ``mode_leg_grounded`` is aimed at this row, and with it ``tail_ratio``
+   is 1.00 at every corner. This was run through the faults check of
+   ``signoff`` on a scratch configuration that held only ``bias_op`` and
+   this row, because the check first reruns the whole clean
+   specification. The switch times of ``bias_op`` are now taken from the
+   samples. Under the fault the tail never leaves the band, and the
+   interpolated measure failed and voided the run at three corners.
+
 5. Layout of the MDAC Core
 ==========================
 
