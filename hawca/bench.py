@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import argparse
 import math
+import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,7 +19,6 @@ TRIM_INPUTS = [-0.03, 0.03]    # decisions D1 and D2 are zero at both
 SINE_AMPLITUDE = 0.45
 SINE_BIN = 7 / 16
 WARMUP_FRAMES = 1
-PARTS = 4                      # transients a conversion run is split into, run side by side
 
 
 def conv_inputs():
@@ -73,6 +74,7 @@ def transient(setting, code, frames, tag, inputs=None, sine=None):
     A warm-up frame on the first input leads, and its code is dropped: the
     first frame after the operating point read one code off while VCMI and
     VOCM settled."""
+    start = time.monotonic()
     folder = Path(setting["folder"]) / tag
     folder.mkdir(parents=True, exist_ok=True)
     total = frames + WARMUP_FRAMES
@@ -83,22 +85,28 @@ def transient(setting, code, frames, tag, inputs=None, sine=None):
     macro.check_frames(record, setting["vdd"], setting["fast"], total)
     _, codes = codes_at_eoc(record, setting["vdd"], macro.period(setting["fast"]))
     sampled = macro.sampled_inputs(record, total, setting["fast"])
+    print(f"transient {tag}: {frames} frames in {time.monotonic() - start:.0f} s", file=sys.stderr)
     return codes[WARMUP_FRAMES:], sampled[WARMUP_FRAMES:]
 
 
-def in_parallel(jobs):
-    """Run the transients of jobs, each a zero-argument call, one process each."""
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+def in_parallel(setting, jobs):
+    """Run the transients of jobs, each a zero-argument call, at most setting["transients"] at a time."""
+    with ThreadPoolExecutor(max_workers=min(setting["transients"], len(jobs))) as pool:
         return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
+def split(items, count):
+    """items in at most count runs of consecutive ones, the longer runs first."""
+    size = math.ceil(len(items) / count)
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
 def convert(setting, inputs, code, tag):
-    """Codes of the inputs, one frame each, in PARTS transients run side by side."""
-    size = math.ceil(len(inputs) / PARTS)
-    parts = [inputs[start:start + size] for start in range(0, len(inputs), size)]
+    """Codes of the inputs, one frame each, in transients run side by side."""
+    parts = split(inputs, setting["transients"])
     jobs = [lambda part=part, index=index: transient(setting, code, len(part), f"{tag}{index + 1}", inputs=part)
             for index, part in enumerate(parts)]
-    codes = [got for part_codes, _ in in_parallel(jobs) for got in part_codes]
+    codes = [got for part_codes, _ in in_parallel(setting, jobs) for got in part_codes]
     for vd, got in zip(inputs, codes):
         print(f"input {vd:+.6f} V: code {got}, ideal {ideal_code(vd)}", file=sys.stderr)
     return codes
@@ -119,22 +127,20 @@ def run_overrange(setting):
 
 
 def run_sine(setting):
-    """16 back-to-back conversions of the sine, split over PARTS transients.
+    """16 back-to-back conversions of the sine, split over transients run side by side.
 
     Each later transient starts the sine at the phase that the earlier ones
     reached, so the 16 frames sample one continuous tone."""
     code = run_trim(setting)
-    frames = 16
-    size = frames // PARTS
     cycle = macro.period(setting["fast"])
     frequency = SINE_BIN / (10 * cycle)
     jobs = []
-    for index in range(PARTS):
-        # frame k of this transient samples at frame k + index*size of one long run
-        phase = 360.0 * frequency * (index * size - WARMUP_FRAMES) * 10 * cycle
-        jobs.append(lambda index=index, phase=phase: transient(setting, code, size, f"sine{index + 1}",
-                                                               sine=(SINE_AMPLITUDE, frequency, phase)))
-    results = in_parallel(jobs)
+    for index, part in enumerate(split(range(16), setting["transients"])):
+        # frame k of this transient samples at frame k + part[0] of one long run
+        phase = 360.0 * frequency * (part[0] - WARMUP_FRAMES) * 10 * cycle
+        jobs.append(lambda index=index, size=len(part), phase=phase:
+                    transient(setting, code, size, f"sine{index + 1}", sine=(SINE_AMPLITUDE, frequency, phase)))
+    results = in_parallel(setting, jobs)
     codes = [got for part_codes, _ in results for got in part_codes]
     inputs = [vd for _, part_inputs in results for vd in part_inputs]
     for vd, got in zip(inputs, codes):
@@ -149,7 +155,7 @@ def run_power(setting):
 
     The macro runs with the sequencer RTL in d_cosim, and the synthesised
     sequencer runs alone on the same clock and decisions, so a mode costs
-    two transients, all four side by side. Both are averaged from the edge
+    two transients, run side by side. Both are averaged from the edge
     that starts c0 of frame 1 to the end of frame 3. The sequencer's output
     buffers appear in both runs, so the sum errs high by their share."""
     vdd, frames = setting["vdd"], WARMUP_FRAMES + 3
@@ -175,8 +181,8 @@ def run_power(setting):
         record = macro.run(folder, text, "sequencer", recorded=["idd"])
         return average(record["time"], vdd * record["idd"], *window(fast))
 
-    fast_w, lp_w, seq_fast_w, seq_lp_w = in_parallel([lambda: analog(1), lambda: analog(0),
-                                                      lambda: sequencer(1), lambda: sequencer(0)])
+    fast_w, lp_w, seq_fast_w, seq_lp_w = in_parallel(setting, [lambda: analog(1), lambda: analog(0),
+                                                               lambda: sequencer(1), lambda: sequencer(0)])
     print(f"sequencer_fast_uw = {seq_fast_w * 1e6:.3f}")
     print(f"sequencer_lp_uw = {seq_lp_w * 1e6:.3f}")
     print(f"fast_mw = {(fast_w + seq_fast_w) * 1e3:.5f}")
@@ -215,8 +221,10 @@ def run_mode_change(setting):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hawca.bench")
     parser.add_argument("bench", choices=["conv", "overrange", "sine", "trim", "power", "mode"])
+    parser.add_argument("--transients", type=int, default=1, help="transients run side by side, at most one a core")
     args = parser.parse_args(argv)
     setting = macro.environment()
+    setting["transients"] = max(1, min(args.transients, len(os.sched_getaffinity(0))))
     benches = {"conv": run_conv, "overrange": run_overrange, "sine": run_sine, "trim": run_trim, "power": run_power,
                "mode": run_mode_change}
     benches[args.bench](setting)
