@@ -1,10 +1,15 @@
 # ---------------------------------------------------------------------------
 # Makefile : build, test and sign off the HAWCA macro
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-# conv and sine run two transients side by side, so signoff gets half the cores
-JOBS    ?= $(shell expr $$(nproc) / 2)
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+
+# signoff counts a run of conv, sine, overrange or power as one job, though
+# it holds TRANSIENTS simulations side by side, so JOBS x TRANSIENTS stays
+# within the cores. One transient a run costs the least CPU time.
+CORES      := $(shell nproc)
+JOBS       ?= $(CORES)
+TRANSIENTS ?= $(shell expr $(CORES) / $(JOBS) \| 1)
 
 .PHONY: all setup build layout rules test unit signoff demo mode-change crossings clean
 
@@ -43,7 +48,8 @@ signoff: build
 	@mkdir -p build; status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  $(SIGNOFF) run $$config -j $(JOBS) > $$log 2>&1; code=$$?; cat $$log; \
+	  vars=; grep -q '^transients' $$config && vars="-D transients=$(TRANSIENTS)"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) $$vars > $$log 2>&1; code=$$?; cat $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$code = 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -54,7 +60,7 @@ test: build unit rules signoff
 # demonstration: one conversion run at typical
 # ---------------------------------------------------------------------------
 demo: build
-	$(SIGNOFF) sim signoff/hawca.toml conv --corner typ --at fast=1
+	$(PYTHON) -m hawca.demo --signoff $(SIGNOFF) --transients $(CORES)
 
 # ---------------------------------------------------------------------------
 # mid-frame mode change at typical, recorded in doc/design_review.rst
