@@ -5,11 +5,12 @@ PYTHON     ?= python3
 SIGNOFF    ?= signoff
 
 # signoff counts a run of conv, sine, overrange or power as one job, though
-# it holds TRANSIENTS simulations side by side, so JOBS x TRANSIENTS stays
-# within the cores. One transient a run costs the least CPU time.
+# it holds TRANSIENTS simulations side by side, so signoff gets the cores
+# divided by TRANSIENTS. Two keep a conv run within its 20 minutes while
+# every core is busy (doc/design_notes.rst 4.20).
 CORES      := $(shell nproc)
-JOBS       ?= $(CORES)
-TRANSIENTS ?= $(shell expr $(CORES) / $(JOBS) \| 1)
+TRANSIENTS ?= 2
+JOBS       ?= $(shell expr $(CORES) / $(TRANSIENTS) \| 1)
 
 .PHONY: all setup build layout rules test unit signoff demo mode-change crossings clean
 
