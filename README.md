@@ -78,6 +78,28 @@ make setup demo
 make setup test
 ```
 
+The demonstration runs the conv bench through `signoff sim`, which supplies
+the kit's models and the netlists, and takes several minutes. While it
+runs, it prints the lines of the bench's log with the elapsed time in
+minutes and seconds: the gains of both pairs at each trim code measured,
+the chosen trim code and the gain errors before and after trim, and each
+transient of the conversions as it finishes. It then prints the table below,
+one line an input, followed by the time taken.
+
+| Column     | Contents |
+|------------|----------|
+| Input (V)  | differential input VINP - VINN |
+| Code       | code read at EOC |
+| Ideal      | floor((Vd + 0.5 V) / 3.906 mV), within 0 to 255 |
+| Difference | code less ideal code |
+
+The demonstration exits with 0 once all 16 conversions have run, and with 1
+when a simulation failed or the log lacks a code. It judges no row, so a
+code off by more than the limit, or a row whose model is not built yet,
+does not fail it. `make test` holds the figures to the limits. signoff's
+own output goes to `build/signoff/demo.log`, and the bench's logs and decks
+to `build/signoff/demo/spec/conv/`.
+
 `.ci/run` runs the second command after installing `make` and `patch`.
 `make layout` draws the MDAC core into `build/gds/mdac_core.gds`, with
 the OTA as a cell of its own that is not yet placed in the core, and `make rules` checks it against LU.b and the
@@ -101,6 +123,15 @@ slow, slow-cold and fast corners and holds each figure to the locked limits in
 A last line of `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
+signoff counts a run of conv, sine, overrange or power as one job, though
+each such run splits its frames into `TRANSIENTS` transients side by side
+(2, a make variable). `make signoff` therefore gives signoff the cores
+divided by `TRANSIENTS` as jobs, so the simulations never outnumber the
+cores. The demonstration is one run alone and splits its 16 inputs over
+every core. A bench run by hand with `signoff sim` takes one transient at
+a time unless `-D transients=N` is given. The run times behind these
+choices are in `doc/design_notes.rst` 4.20.
+
 ## 4. Benches
 
 The benches of the limits are listed in the table below. The whole-macro
@@ -110,14 +141,14 @@ of the sequencer.
 
 | Bench       | Kind    | Runs |
 |-------------|---------|------|
-| conv        | command | trim search on the core, then 16 DC inputs at c + 0.2 LSB (odd c) or c + 0.8 LSB (even c), as four transients of four frames side by side |
-| sine        | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as four transients |
+| conv        | command | trim search on the core, then 16 DC inputs at c + 0.2 LSB (odd c) or c + 0.8 LSB (even c), as transients of consecutive inputs side by side |
+| sine        | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as transients side by side |
 | overrange   | command | inputs of -0.6 V and +0.6 V at code 0 of the trim |
-| trim        | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours; also run as ten fixed-seed mismatch samples |
+| trim        | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours, run only as ten fixed-seed mismatch samples, as conv prints the same figures at every corner |
 | loop        | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2 |
 | settle      | deck    | gain-2, mid-rail and unity-hold steps of the core with real phases, error 40 ns after the switches close, and the full-scale reversal between frames |
 | startup     | deck    | bias and OTA from a supply ramp and from a forced zero-current state, against each corner's designed current |
-| power       | command | three whole frames a mode after a dropped one, both modes side by side, and the synthesised sequencer alone |
+| power       | command | three whole frames a mode after a dropped one, in both modes, and the synthesised sequencer alone |
 | ota_op      | deck    | OTA gain at mid-swing and with both outputs at each edge of the +-0.25 V swing |
 | comp_tran   | deck    | comp_hi, comp_lo and the zero threshold at input common modes of 0.50 V, VDD/2 and 0.66 V, and the decision delay at 5 mV |
 | comp_offset | deck    | the same thresholds at VDD/2 alone, for the ten mismatch samples |
