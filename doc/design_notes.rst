@@ -499,6 +499,46 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    the last seven cycles of that settle run VCMI averaged 0.30169 V with
    69.0 mV peak to peak and VOCM 0.6017 V with 14.7 mV.
 
+4.20 Run time of the sign-off
+   The clean-clone sign-off took 68 minutes on 8 cores. signoff ran four
+   jobs, and each run of conv and sine split its frames into four
+   transients side by side, so up to 16 simulations shared the 8 cores,
+   while the block decks and the trim samples after them ran four at a
+   time. CPU times were taken one run at a time at typ in fast mode, with
+   other simulations on the machine, so they are estimates. The trim
+   search took 283 s (its two core decks 110 s and 170 s). A whole-macro
+   transient took about 7 s a clock cycle, both for overrange (one
+   transient of three frames, 245 s) and for conv (two transients of nine
+   frames, 708 s and 717 s), nearly twice the rate of the 211 s of 4.18.
+   settle took about 475 s, ota_op 178 s, comp_tran 82 s, loop 24 s,
+   startup 11 s, comp_offset 10 s and bootswitch_r 3 s.
+
+   A conv run takes the trim search and then its longest transient, so the
+   table below gives its time with the machine to itself and its CPU time
+   against the transients that its 16 frames are split into.
+
+   ========== ============ ========== ========
+   Transients Frames each  Alone      CPU
+   ========== ============ ========== ========
+   1          16           1506 s     1506 s
+   2          8            946 s      1610 s
+   4          4            666 s      1816 s
+   8          2            526 s      2229 s
+   ========== ============ ========== ========
+
+   One transient passes the 20 minutes of a run, and only eight keep a
+   conv run alone under ten minutes, so the demo splits over every core.
+   The sign-off starts its eight conv runs first. With two transients and
+   four jobs, four conv runs fill the 8 cores and each takes about
+   16 minutes, within its limit. With more jobs than four, the conv runs
+   would share the cores more thinly and pass the limit. Laid out over
+   signoff's job queue, these times give about the same sign-off time as
+   the former packing, because the block decks and the ten trim samples
+   still run four at a time. The whole sign-off needs about
+   24,000 CPU seconds, so 8 cores of this machine cannot finish it in
+   under 50 minutes however it is packed. The new packing has not yet
+   been timed on a clean clone.
+
 5. Layout of the MDAC Core
 ==========================
 
