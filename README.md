@@ -128,9 +128,10 @@ each such run splits its frames into `TRANSIENTS` transients side by side
 (2, a make variable). `make signoff` therefore gives signoff the cores
 divided by `TRANSIENTS` as jobs, so the simulations never outnumber the
 cores. The demonstration is one run alone and splits its 16 inputs over
-every core. A bench run by hand with `signoff sim` takes one transient at
-a time unless `-D transients=N` is given. The run times behind these
-choices are in `doc/design_notes.rst` 4.20.
+every core. A bench run by hand with `signoff sim` takes two transients
+side by side unless `-D transients=N` is given, so several runs at once
+need `-j` at most half the cores. The run times behind these choices are
+in `doc/design_notes.rst` 4.20.
 
 ## 4. Benches
 
