@@ -7,7 +7,7 @@ SIGNOFF    ?= signoff
 # signoff counts a run of conv, sine, overrange or power as one job, though
 # it holds TRANSIENTS simulations side by side, so signoff gets the cores
 # divided by TRANSIENTS. Two keep a conv run within its 20 minutes while
-# every core is busy (doc/design_notes.rst 4.20).
+# every core is busy (doc/design_notes.rst 4.21).
 CORES      := $(shell nproc)
 TRANSIENTS ?= 2
 JOBS       ?= $(shell expr $(CORES) / $(TRANSIENTS) \| 1)

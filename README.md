@@ -134,7 +134,7 @@ cores. The demonstration is one run alone and splits its 16 inputs over
 every core. A bench run by hand with `signoff sim` takes two transients
 side by side unless `-D transients=N` is given, so several runs at once
 need `-j` at most half the cores. The run times behind these choices are
-in `doc/design_notes.rst` 4.20.
+in `doc/design_notes.rst` 4.21.
 
 ## 4. Benches
 
