@@ -22,11 +22,11 @@ xclp  outp vss cap_cmim w=38.2u l=38.2u
 xcln  outn vss cap_cmim w=38.2u l=38.2u
 
 .control
-save @n.xb.xmc1.nsg13_lv_nmos[ids] @n.xb.xmc2.nsg13_lv_nmos[ids] @n.xo.xmt.nsg13_lv_pmos[ids] vsb#branch vso#branch vcmi vocm vbp vbn
+save @n.xb.xmc1.nsg13_lv_nmos[ids] @n.xb.xmc2.nsg13_lv_nmos[ids] @n.xo.xcore.xmt.nsg13_lv_pmos[ids] vsb#branch vso#branch vcmi vocm vbp vbn
 tran 10n 60u
 
 let icore = @n.xb.xmc1.nsg13_lv_nmos[ids] + @n.xb.xmc2.nsg13_lv_nmos[ids]
-let itail = @n.xo.xmt.nsg13_lv_pmos[ids]
+let itail = @n.xo.xcore.xmt.nsg13_lv_pmos[ids]
 meas tran core avg icore from=15u to=19u
 meas tran tail_f avg itail from=15u to=19u
 meas tran tail_l avg itail from=35u to=39u

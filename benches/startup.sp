@@ -59,14 +59,14 @@ isn2  0 sens2 8u
 xsn2  sens2 sens2 0 0 sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 
 .control
-save @n.xoa.xmt.nsg13_lv_pmos[ids] @n.xob.xmt.nsg13_lv_pmos[ids] @n.xok.xmt.nsg13_lv_pmos[ids]
+save @n.xoa.xcore.xmt.nsg13_lv_pmos[ids] @n.xob.xcore.xmt.nsg13_lv_pmos[ids] @n.xok.xcore.xmt.nsg13_lv_pmos[ids]
 save @n.xbk.xmc1.nsg13_lv_nmos[ids] @n.xbk.xms3.nsg13_lv_nmos[ids] vsr#branch sens1 sens2
 alter @n.xbk.xms3.nsg13_lv_nmos[delvto]=1.5
 tran 5n 20u
 
-let ta_tail = @n.xoa.xmt.nsg13_lv_pmos[ids]
-let tb_tail = @n.xob.xmt.nsg13_lv_pmos[ids]
-let tk_tail = @n.xok.xmt.nsg13_lv_pmos[ids]
+let ta_tail = @n.xoa.xcore.xmt.nsg13_lv_pmos[ids]
+let tb_tail = @n.xob.xcore.xmt.nsg13_lv_pmos[ids]
+let tk_tail = @n.xok.xcore.xmt.nsg13_lv_pmos[ids]
 let kick_st = abs(@n.xbk.xms3.nsg13_lv_nmos[ids])
 meas tran tail_a avg ta_tail from=18u to=20u
 meas tran tail_b avg tb_tail from=18u to=20u

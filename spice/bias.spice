@@ -36,20 +36,20 @@ xmgo  vng  fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * vbp diode at the density of the OTA sources, about 5 uA in fast mode
 xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* vbn from a cascoded replica of one OTA sink branch
-xmp1  vbn  vbp  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-xmn1  vbn  vbnc rf   vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* 1.2 um would match the OTA sink density; widened to 1.8 um to cancel the narrow-channel
-* shift against the 5 um fingers of the sinks
-xmn2  rf   vbn  vss  vss  sg13_lv_nmos w=1.8u l=0.5u  ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* vbn from a replica of one OTA sink, at the sinks' current density for
+* sources at 1.2 times half the tail. The self-cascode xmn1 runs in weak
+* inversion on a ninth of the current, so the replica's drain, vbnc, sits a
+* weak-inversion Vgs below vbn and follows the sinks' Vdsat. The OTA holds
+* its folding nodes at vbnc.
+xmp1  vbn  vbp  vdd  vdd  sg13_lv_pmos w=2u    l=0.5u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp2  vbnc vbp  vdd  vdd  sg13_lv_pmos w=16u   l=0.5u ng=4 as=4.24p  ad=3.04p  ps=26.12u pd=17.52u
+xmn1  vbn  vbn  vbnc vss  sg13_lv_nmos w=40u   l=0.5u ng=8 as=9.1p   ad=7.6p   ps=53.64u pd=43.04u
+* 14 um would match the sink density; 15.5 um cancels the output common-mode
+* error of the replica's lower drain voltage
+xmn2  vbnc vbn  vss  vss  sg13_lv_nmos w=15.5u l=0.5u ng=3 as=3.72p  ad=3.72p  ps=22.11u pd=22.11u
 
-* vbnc from a replica of the OTA booster, which holds the replica sink at the
-* folding-node voltage
-xmn3  vbnc rf   vss  vss  sg13_lv_nmos w=20u  l=0.3u  ng=4 as=5.3p   ad=3.8p   ps=32.12u pd=21.52u
-xmp2  vbnc vbp  vdd  vdd  sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-
-* vbpc, stacked so that the sources keep about 0.2 V
-xmn5  vbpc vbn  vss  vss  sg13_lv_nmos w=1.8u l=0.5u  ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* vbpc, stacked so that the sources keep about 0.18 V at typ and 0.15 V at slow_cold
+xmn5  vbpc vbn  vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xmp3  vbpc vbpc px   vdd  sg13_lv_pmos w=1.6u l=0.2u  ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmp4  px   vbpc vdd  vdd  sg13_lv_pmos w=1.6u l=1u    ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 

@@ -1,42 +1,76 @@
 * ---------------------------------------------------------------------------
 * ota.spice : fully differential folded-cascode OTA
 * ---------------------------------------------------------------------------
-.subckt ota inp inn outp outn cmc vbp vbpc vbnc vdd vss
+
+* ---------------------------------------------------------------------------
+* Booster of one NMOS cascode
+* ---------------------------------------------------------------------------
+* The folding node and the reference are both lifted by PMOS followers into
+* the range of an NMOS pair, which drives the cascode gate. The folding node
+* then sits at the reference, apart from the booster's own current.
+.subckt ota_booster fold ref gate vbp vdd vss
+
+* followers, the reference one at three times the current density to place
+* the folding node about 40 mV above the sinks' Vdsat at typ and slow_cold
+xf1   lift  fold  vss   vdd  sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xf2   lref  ref   vss   vdd  sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xf3   lift  vbp   vdd   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
+xf4   lref  vbp   vdd   vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3  as=2.88p  ad=2.88p  ps=17.44u pd=17.44u
+
+* pair and mirror, about 11 uA in fast mode
+xp1   gate  lift  tail  vss  sg13_lv_nmos w=8u   l=0.5u  ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xp2   mir   lref  tail  vss  sg13_lv_nmos w=8u   l=0.5u  ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xp3   gate  mir   vdd   vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xp4   mir   mir   vdd   vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* tail, from its own diode
+xp5   tail  bt    vss   vss  sg13_lv_nmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xp6   bt    bt    vss   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xp7   bt    vbp   vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+.ends
+
+* ---------------------------------------------------------------------------
+* Main path, with the cascode gates and folding nodes as pins
+* ---------------------------------------------------------------------------
+.subckt ota_core inp inn outp outn cmc vbp vbpc foldp foldn gcp gcn vdd vss
 
 * tail, about 270 uA in fast mode, 4 um fingers as in the vbp diode
-xmt   tail  vbp  vdd   vdd  sg13_lv_pmos w=200u l=0.5u  ng=50 as=39.2p ad=38p   ps=227.6u pd=219u
+xmt   tail  vbp  vdd   vdd  sg13_lv_pmos w=200u l=0.5u  ng=50 as=39.2p  ad=38p    ps=227.6u pd=219u
 
 * input pair, wells on the tail to gain headroom at VCMI of 0.3 V
 xm1   foldn inp  tail  tail sg13_lv_pmos w=64u  l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 xm2   foldp inn  tail  tail sg13_lv_pmos w=64u  l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
-* output sinks, gate driven by the CMFB
-xm3   foldn cmc  vss   vss  sg13_lv_nmos w=60u  l=0.5u  ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xm4   foldp cmc  vss   vss  sg13_lv_nmos w=60u  l=0.5u  ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* Each source carries about 1.2 times half the tail, so each sink carries more
+* than the whole tail and neither cascode turns off while the pair slews.
+xm9   srcn  vbp  vdd   vdd  sg13_lv_pmos w=128u l=0.5u  ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
+xm10  srcp  vbp  vdd   vdd  sg13_lv_pmos w=128u l=0.5u  ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
 
-* NMOS cascodes, regulated, so vbnc is left unconnected here
-xm5   outn  gcn  foldn vss  sg13_lv_nmos w=40u  l=0.2u  ng=8  as=9.1p  ad=7.6p  ps=53.64u pd=43.04u
-xm6   outp  gcp  foldp vss  sg13_lv_nmos w=40u  l=0.2u  ng=8  as=9.1p  ad=7.6p  ps=53.64u pd=43.04u
+* PMOS cascodes, wide for headroom at the +0.25 V edge
+xm7   outn  vbpc srcn  vdd  sg13_lv_pmos w=240u l=0.5u  ng=24 as=48.6p  ad=45.6p  ps=269.7u pd=249.1u
+xm8   outp  vbpc srcp  vdd  sg13_lv_pmos w=240u l=0.5u  ng=24 as=48.6p  ad=45.6p  ps=269.7u pd=249.1u
 
-* The NMOS cascodes are regulated because the kit's short NMOS give only about 1 V of
-* Early voltage at 0.2 V, which held the plain folded cascode near 36 dB.
-* Each booster holds its folding node at its own Vgs, about 0.22 V.
-xm11  gcn   foldn vss  vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xm12  gcp   foldp vss  vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xm13  gcn   vbp  vdd   vdd  sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xm14  gcp   vbp  vdd   vdd  sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* sinks, gate driven by the CMFB, wide to keep Vdsat near 0.1 V at slow_cold
+xm3   foldn cmc  vss   vss  sg13_lv_nmos w=160u l=0.5u  ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
+xm4   foldp cmc  vss   vss  sg13_lv_nmos w=160u l=0.5u  ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
 
-* PMOS cascodes
-xm7   outn  vbpc srcn  vdd  sg13_lv_pmos w=80u  l=0.6u  ng=8  as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xm8   outp  vbpc srcp  vdd  sg13_lv_pmos w=80u  l=0.6u  ng=8  as=18.2p ad=15.2p ps=103.6u pd=83.04u
-
-* PMOS sources, about 130 uA each in fast mode
-xm9   srcn  vbp  vdd   vdd  sg13_lv_pmos w=100u l=0.5u  ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
-xm10  srcp  vbp  vdd   vdd  sg13_lv_pmos w=100u l=0.5u  ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
+* NMOS cascodes, regulated by the boosters
+xm5   outn  gcn  foldn vss  sg13_lv_nmos w=160u l=0.2u  ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
+xm6   outp  gcp  foldp vss  sg13_lv_nmos w=160u l=0.2u  ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
 
 * wire estimates on the outputs and folding nodes
 xcw1  outp  vss cparasitic c=10f
 xcw2  outn  vss cparasitic c=10f
 xcw3  foldp vss cparasitic c=5f
 xcw4  foldn vss cparasitic c=5f
+.ends
+
+* ---------------------------------------------------------------------------
+* OTA
+* ---------------------------------------------------------------------------
+* vbnc is the folding-node level, from the sink replica of the bias.
+.subckt ota inp inn outp outn cmc vbp vbpc vbnc vdd vss
+xcore inp  inn  outp outn cmc vbp vbpc foldp foldn gcp gcn vdd vss ota_core
+xbn   foldn vbnc gcn vbp vdd vss ota_booster
+xbp   foldp vbnc gcp vbp vdd vss ota_booster
 .ends
