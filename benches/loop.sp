@@ -3,11 +3,16 @@ loop : differential and CM loop gain of the core with its real loads
 * loop.sp : phase margin of the core in four loop states
 * ---------------------------------------------------------------------------
 .include ../spice/mdac_pair.spice
+* The OTA is cut at its boosters, so its parts are taken from its schematic.
+.include ../spice/ota.spice
 
 .param fast=1
 
 * injection weights, changed between the four runs of a state
 .param vinj=1 iinj=0 polarity=-1
+
+* booster injection, zero except in the booster runs
+.param vboost=0 bpolarity=1
 
 * loop state, changed between the four states
 .param gain=0 ph=1
@@ -106,7 +111,14 @@ vt3b  trim3_b  0 {vdd}
 * amplifier and its loads, wired as in mdac_core
 * ---------------------------------------------------------------------------
 xb    fast fast_b vcmi vocm vbp vbpc vbnc vbn vdd vss bias
-xota  xn xp ap an cmc vbp vbpc vbnc vdd vss ota
+* The OTA is assembled from its parts as in ota.spice, with a voltage
+* injection between each folding node and its booster's input. That input is
+* a follower gate, so the cut loads nothing and T = -v(fold)/v(input).
+xotac xn xp ap an cmc vbp vbpc foldp foldn gcp gcn vdd vss ota_core
+xbn   foldn_b vbnc gcn vbp vdd vss ota_booster
+xbp   foldp_b vbnc gcp vbp vdd vss ota_booster
+vinjn foldn_b foldn dc 0 ac {vboost}
+vinjp foldp_b foldp dc 0 ac {vboost*bpolarity}
 xcmfb bp bn cmc vocm vbn ph1 ph1_b ph2 ph2_b vdd vss cmfb
 xcwop bp vss cparasitic c=50f
 xcwon bn vss cparasitic c=50f
@@ -188,6 +200,8 @@ optran 1 1 1 0 0 0
 set pm_deg = 180
 set cm_pm_deg = 180
 set ugf_worst = 0
+set boost_pm_deg = 180
+set boost_ugf_worst = 0
 
 foreach g 0 1
   foreach p 1 2
@@ -258,10 +272,37 @@ foreach g 0 1
     if pmc < $cm_pm_deg
       set cm_pm_deg = $&pmc
     end
+
+    * booster loops, cut at both boosters together, in phase and in antiphase
+    alterparam vinj=0
+    alterparam iinj=0
+    alterparam vboost=1
+    foreach bp 1 -1
+      alterparam bpolarity=$bp
+      reset
+      ac dec 40 100k 20g
+      let tb = -v(xcore.foldn)/v(xcore.foldn_b)
+      let tb_mag = mag(tb)
+      let tb_ph = cph(tb)*180/pi
+      let tb_ph = tb_ph - 360*floor((tb_ph[0] + 180)/360)
+      meas ac ugfb when tb_mag=1 fall=1
+      meas ac phb find tb_ph at=ugfb
+      let pmb = 180 + phb
+      let ugb = ugfb/1e6
+      let bdc = db(tb_mag[0])
+      echo "booster $st $bp : dc_db $&bdc ugf_mhz $&ugb pm $&pmb"
+      if pmb < $boost_pm_deg
+        set boost_pm_deg = $&pmb
+        set boost_ugf_worst = $&ugb
+      end
+    end
+    alterparam vboost=0
   end
 end
 echo "pm_deg = $pm_deg"
 echo "cm_pm_deg = $cm_pm_deg"
 echo "ugf_mhz = $ugf_worst"
+echo "boost_pm_deg = $boost_pm_deg"
+echo "boost_ugf_mhz = $boost_ugf_worst"
 .endc
 .end
