@@ -200,6 +200,8 @@ optran 1 1 1 0 0 0
 set pm_deg = 180
 set cm_pm_deg = 180
 set ugf_worst = 0
+set bad_states = ""
+let nbad = 0
 set boost_pm_deg = 180
 set boost_ugf_worst = 0
 
@@ -222,6 +224,11 @@ foreach g 0 1
     let vo = (v(bp) + v(bn))/2
     let vd = v(bp) - v(bn)
     echo "op $st : out_cm $&vo out_dm $&vd"
+    let off = (abs(vo - v(xcore.vocm)) gt 0.05) or (abs(vd) gt 0.05)
+    if off
+      set bad_states = "$bad_states $st"
+      let nbad = nbad + 1
+    end
 
     * differential and CM, each as a voltage run and a current run
     ac dec 40 10k 20g
@@ -261,6 +268,10 @@ foreach g 0 1
     let pmd = 180 + phd
     let pmc = 180 + phc
     let ugm = ugf/1e6
+    if ugm < 1
+      set bad_states = "$bad_states $st"
+      let nbad = nbad + 1
+    end
     let ugcm = ugfc/1e6
     echo "state $st : dm_dc_db $&dc_db dm_ugf_mhz $&ugm cm_dc_db $&cm_dc_db cm_ugf_mhz $&ugcm"
     echo "pm_$st = $&pmd"
@@ -299,8 +310,14 @@ foreach g 0 1
     alterparam vboost=0
   end
 end
-echo "pm_deg = $pm_deg"
-echo "cm_pm_deg = $cm_pm_deg"
+* A state whose operating point is off the working point, or whose loop
+* crosses unity below 1 MHz, gives no margin at all, so the rows stay unmeasured.
+if nbad = 0
+  echo "pm_deg = $pm_deg"
+  echo "cm_pm_deg = $cm_pm_deg"
+else
+  echo "loop: no proper operating point in state(s)$bad_states"
+end
 echo "ugf_mhz = $ugf_worst"
 echo "boost_pm_deg = $boost_pm_deg"
 echo "boost_ugf_mhz = $boost_ugf_worst"

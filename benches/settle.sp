@@ -110,7 +110,7 @@ sini5 xana.xcore.xn  ini_cmi ini 0 sinit
 .option rshunt=1e10 klu
 .tran 1n 27.6u 0 20n
 .control
-save v(outp) v(outn) v(xana.ph1) v(vdd) v(xana.vcmi) v(xana.vocm)
+save v(outp) v(outn) v(xana.ph1) v(vdd) v(xana.vcmi) v(xana.vocm) v(xana.vbp)
 run
 let vout = v(outp) - v(outn)
 let ph1n = v(xana.ph1) / v(vdd)
@@ -169,10 +169,32 @@ meas tran vocm_pp pp v(xana.vocm) from=20u to=27u
 let vcmi_ripple_mv = vcmi_pp * 1000
 let vocm_ripple_mv = vocm_pp * 1000
 
+* vbp over each 40 ns window after the switches close
+let vbp_mv = v(xana.vbp) * 1000
+compose starts values 0 0 0 0 0 0
+let starts[0] = t0a
+let starts[1] = t0b
+let starts[2] = t0c
+let starts[3] = t0d
+let starts[4] = t0e
+let starts[5] = t0f
+let vbp_move_mv = 0
+let k = 0
+while k < 6
+  let tw1 = starts[k]
+  let tw2 = starts[k] + 40n
+  meas tran vbp_pp pp vbp_mv from=$&tw1 to=$&tw2
+  if vbp_pp > vbp_move_mv
+    let vbp_move_mv = vbp_pp
+  end
+  let k = k + 1
+end
+
 print va400 vb400 vc400 vd400 ve vf ve400 vf400
 print vcmi_ripple_mv vocm_ripple_mv
 print err_a err_b err_c err_d rev_e rev_f
 print err_mv
 print rev_mv
+print vbp_move_mv
 .endc
 .end
