@@ -122,61 +122,67 @@ ISLAND      = 2.4          # Metal5 under the top-plate tab
 ISLAND_GAP  = 1.0          # island to its own bottom plate
 CAP_GAP     = 1.5          # Metal5 between capacitors, and row to island
 
-# OTA: the NMOS row and the PMOS sources below a channel, the other PMOS turned
-# over above it. Each half is listed from its outer end to the axis. The right
-# half is its mirror image with the p and n twins swapped, so every set reads
-# ABBA in each half and is common-centroid about the axis. xm9 and xm10 are
-# drawn as 20 fingers of 5 um instead of 25 of 4 um, because each half must
-# hold an equal share (50 um) of both. Width and length match the schematic.
-OTA_SOURCES = ["xm9   p 25  0.5  5  srcn  vbp  vdd   vdd",
-               "xm10  p 25  0.5  5  srcp  vbp  vdd   vdd",
-               "xm10  p 25  0.5  5  srcp  vbp  vdd   vdd",
-               "xm9   p 25  0.5  5  srcn  vbp  vdd   vdd"]
-OTA_PMOS    = ["xm7   p 20  0.6  2  outn  vbpc srcn  vdd",
-               "xm8   p 20  0.6  2  outp  vbpc srcp  vdd",
-               "xm8   p 20  0.6  2  outp  vbpc srcp  vdd",
-               "xm7   p 20  0.6  2  outn  vbpc srcn  vdd",
-               "xm13  p 1   1    1  gcn   vbp  vdd   vdd",
-               "xm14  p 1   1    1  gcp   vbp  vdd   vdd",
-               "xm14  p 1   1    1  gcp   vbp  vdd   vdd",
-               "xm13  p 1   1    1  gcn   vbp  vdd   vdd",
+# OTA: the boosters and NMOS in a lower row, the PMOS turned over above a
+# channel of Metal3 tracks. Each half is listed from its outer end to the axis.
+# The right half is its mirror image with the p and n twins swapped, so every
+# matched set reads ABBA in each half and is common-centroid about the axis,
+# and the right half's booster is the mirror image of the left one's (xbn).
+# Widths are the schematic's split over the units, fingers as in the schematic.
+OTA_SOURCES = ["xm9   p 32  0.5  8  srcn  vbp  vdd   vdd",
+               "xm10  p 32  0.5  8  srcp  vbp  vdd   vdd",
+               "xm10  p 32  0.5  8  srcp  vbp  vdd   vdd",
+               "xm9   p 32  0.5  8  srcn  vbp  vdd   vdd"]
+OTA_PMOS    = ["xm7   p 60  0.5  6  outn  vbpc srcn  vdd",
+               "xm8   p 60  0.5  6  outp  vbpc srcp  vdd",
+               "xm8   p 60  0.5  6  outp  vbpc srcp  vdd",
+               "xm7   p 60  0.5  6  outn  vbpc srcn  vdd",
                "xmt   p 100 0.5  25 tail  vbp  vdd   vdd"]
 OTA_PAIR    = ["xm1   p 16  0.13 4  foldn inp  tail  tail",
                "xm2   p 16  0.13 4  foldp inn  tail  tail",
                "xm2   p 16  0.13 4  foldp inn  tail  tail",
                "xm1   p 16  0.13 4  foldn inp  tail  tail"]
-OTA_NMOS    = ["xm3   n 15  0.5  3  foldn cmc  vss   vss",
-               "xm4   n 15  0.5  3  foldp cmc  vss   vss",
-               "xm4   n 15  0.5  3  foldp cmc  vss   vss",
-               "xm3   n 15  0.5  3  foldn cmc  vss   vss",
-               "xm5   n 10  0.2  2  outn  gcn  foldn vss",
-               "xm6   n 10  0.2  2  outp  gcp  foldp vss",
-               "xm6   n 10  0.2  2  outp  gcp  foldp vss",
-               "xm5   n 10  0.2  2  outn  gcn  foldn vss",
-               "xm11  n 5   0.3  1  gcn   foldn vss  vss",
-               "xm12  n 5   0.3  1  gcp   foldp vss  vss",
-               "xm12  n 5   0.3  1  gcp   foldp vss  vss",
-               "xm11  n 5   0.3  1  gcn   foldn vss  vss"]
-OTA_TWINS   = {"inp": "inn", "foldn": "foldp", "outn": "outp", "gcn": "gcp", "srcn": "srcp"}
+OTA_BOOSTER = ["xbn.xp7 p 4   0.5  1  bt_n   vbp    vdd    vdd",
+               "xbn.xf3 p 8   0.5  2  lift_n vbp    vdd    vdd",
+               "xbn.xf1 p 8   0.13 1  lift_n foldn  vss    vdd",
+               "xbn.xf2 p 4   0.13 1  lref_n vbnc   vss    vdd",
+               "xbn.xf4 p 12  0.5  3  lref_n vbp    vdd    vdd",
+               "xbn.xp3 p 2   0.5  1  gcn    mir_n  vdd    vdd",
+               "xbn.xp4 p 2   0.5  1  mir_n  mir_n  vdd    vdd",
+               "xbn.xp6 n 2   0.5  1  bt_n   bt_n   vss    vss",
+               "xbn.xp5 n 4   0.5  1  tail_n bt_n   vss    vss",
+               "xbn.xp1 n 8   0.5  1  gcn    lift_n tail_n vss",
+               "xbn.xp2 n 8   0.5  1  mir_n  lref_n tail_n vss"]
+OTA_NMOS    = ["xm3   n 40  0.5  8  foldn cmc  vss   vss",
+               "xm4   n 40  0.5  8  foldp cmc  vss   vss",
+               "xm4   n 40  0.5  8  foldp cmc  vss   vss",
+               "xm3   n 40  0.5  8  foldn cmc  vss   vss",
+               "xm5   n 40  0.2  8  outn  gcn  foldn vss",
+               "xm6   n 40  0.2  8  outp  gcp  foldp vss",
+               "xm6   n 40  0.2  8  outp  gcp  foldp vss",
+               "xm5   n 40  0.2  8  outn  gcn  foldn vss"]
+OTA_TWINS   = {"inp": "inn", "foldn": "foldp", "outn": "outp", "gcn": "gcp", "srcn": "srcp",
+               "lift_n": "lift_p", "lref_n": "lref_p", "mir_n": "mir_p", "tail_n": "tail_p", "bt_n": "bt_p"}
 
-# Metal3 tracks in three bands, each from the bottom as (net, width). The NMOS
-# reach the low band, the sources the middle band and the turned-over PMOS the
-# high band, so that no riser from below meets one from above. Metal2 jumpers
-# join a net's tracks in two bands, at the axis or beyond the outer ends.
-# Twins lie on adjacent tracks, so that both cross the same other tracks.
-# Every track carries under 0.35 mA/um (vdd and vss 0.55 mA, tail and folding
-# nodes 0.27 mA, sources and outputs 0.13 mA).
-OTA_BANDS = {"low":    [("vbnc", 0.24), ("vss", 2.0), ("cmc", 0.24), ("foldn", 0.8), ("foldp", 0.8),
-                        ("gcn", 0.24), ("gcp", 0.24), ("outn", 0.5), ("outp", 0.5)],
-             "middle": [("vdd", 2.0), ("srcn", 0.6), ("srcp", 0.6), ("vbp", 0.24)],
-             "high":   [("vbpc", 0.24), ("outn", 0.5), ("outp", 0.5), ("srcn", 0.6), ("srcp", 0.6),
-                        ("gcn", 0.24), ("gcp", 0.24), ("vbp", 0.24), ("foldn", 0.8), ("foldp", 0.8),
-                        ("inp", 0.24), ("inn", 0.24), ("tail", 1.0), ("vdd", 2.0)]}
-OTA_AXIS_JUMPERS = [("foldn", 0.5), ("outn", 1.5), ("gcn", 2.5)]                # left of the axis, low to high
-OTA_END_JUMPERS  = [("srcn", 0.0), ("srcp", 1.0), ("vbp", 2.0), ("vdd", 3.0)]   # beyond the left end, middle to high
+# Metal3 tracks in two bands, each from the bottom as (net, width). The lower
+# row reaches the low band and the turned-over PMOS the high band, so that no
+# riser from below meets one from above. Metal2 jumpers join a net's tracks in
+# both bands, at the axis or beyond the outer ends. Twins that span the axis
+# lie on adjacent tracks, so that both cross the same other tracks, and each
+# booster's own nets share a track with their twins on the other side.
+# Every track carries under 0.35 mA/um at the schematic's currents in fast
+# mode (vdd and vss about 0.65 mA, tail 0.27 mA, folding nodes 0.3 mA, sources
+# 0.16 mA).
+OTA_BANDS = {"low":  [("vdd", 0.5), ("vbp", 0.24), ("bt_n", 0.24), ("lift_n", 0.24), ("lref_n", 0.24),
+                      ("vbnc", 0.24), ("mir_n", 0.24), ("tail_n", 0.24), ("vss", 2.0), ("cmc", 0.24),
+                      ("foldn", 1.0), ("foldp", 1.0), ("gcn", 0.24), ("gcp", 0.24), ("outn", 0.5), ("outp", 0.5)],
+             "high": [("vbpc", 0.24), ("outn", 0.5), ("outp", 0.5), ("srcn", 0.6), ("srcp", 0.6),
+                      ("vbp", 0.24), ("foldn", 1.0), ("foldp", 1.0), ("inp", 0.24), ("inn", 0.24),
+                      ("tail", 1.0), ("vdd", 2.0)]}
+OTA_AXIS_JUMPERS = [("foldn", 0.5), ("outn", 1.5)]      # left of the axis
+OTA_END_JUMPERS  = [("vbp", 0.0), ("vdd", 1.0)]         # beyond the left end
 
 WELL_GAP  = 2.0            # vdd well to tail well, NW.b1
-AXIS_GAP  = 7.0            # Activ to Activ across the axis, room for the jumpers
+AXIS_GAP  = 5.0            # Activ to Activ across the axis, room for the jumpers
 TRACK_GAP = 0.3
 BAND_GAP  = 0.6
 JUMPER    = 0.7
@@ -1109,13 +1115,16 @@ def place_half(cell, parts, axis, turned, base=0):
 
 
 def band_levels(bottom):
-    """{(band, net): (centre, width)} of the OTA's tracks, and the top of the channel."""
+    """{(band, net): (centre, width)} of the OTA's tracks, and the top of the channel.
+    A net listed without its twin shares its track with it."""
     levels, y = {}, bottom
     for band, tracks in OTA_BANDS.items():
         for net, width in tracks:
             levels[band, net] = (y + width / 2, width)
             y += width + TRACK_GAP
         y += BAND_GAP - TRACK_GAP
+    for band, net in list(levels):
+        levels.setdefault((band, twin(net)), levels[band, net])
     return levels, y - BAND_GAP
 
 
@@ -1147,18 +1156,14 @@ def ota_channel(cell, pins, levels, axis):
         jumper(cell, levels, spans, net, axis - offset, ("low", "high"))
         jumper(cell, levels, spans, twin(net), axis + offset, ("low", "high"))
     for net, offset in OTA_END_JUMPERS:
-        jumper(cell, levels, spans, net, outer - offset, ("middle", "high"))
-        jumper(cell, levels, spans, twin(net), 2 * axis - outer + offset, ("middle", "high"))
+        jumper(cell, levels, spans, net, outer - offset, ("low", "high"))
+        jumper(cell, levels, spans, twin(net), 2 * axis - outer + offset, ("low", "high"))
 
-    # vbnc has no device here, but the lvs check wants every port on a drawn
-    # shape, so it gets a stub at the left end of its own track.
-    left = min(x for (band, _), reach in spans.items() if band == "low" for x in reach)
-    spans["low", "vbnc"] = [left, left + 0.6]
-
-    # The middle band stops short of the axis, because the high band joins the halves.
+    # The low band's vdd and vbp stop short of the axis, because the high band joins the halves.
     for (band, net), reach in spans.items():
         centre, width = levels[band, net]
-        sides = [reach] if band != "middle" else [[x for x in reach if x < axis], [x for x in reach if x > axis]]
+        split = band == "low" and net in dict(OTA_END_JUMPERS)
+        sides = [[x for x in reach if x < axis], [x for x in reach if x > axis]] if split else [reach]
         for side in sides:
             rect(cell, METAL3, min(side) - 0.2, centre - width / 2, max(side) + 0.2, centre + width / 2)
 
@@ -1170,27 +1175,24 @@ def ota_channel(cell, pins, levels, axis):
 
 
 def ota(layout):
-    """Sources and NMOS below the channel; PMOS cascodes, booster loads, tail and pair
-    turned over above it. Both levels are mirrored about one axis through the pair."""
+    """Boosters and NMOS below the channel; sources, PMOS cascodes, tail and pair turned
+    over above it. Both levels are mirrored about one axis through the pair."""
     cell = layout.create_cell("ota")
-    nmos, nmos_pins = row(layout, "ota_nmos", OTA_NMOS)
-    sources, source_pins = row(layout, "ota_sources", OTA_SOURCES)
-    pmos, pmos_pins = row(layout, "ota_pmos", OTA_PMOS)
+    lower, lower_pins = row(layout, "ota_lower", OTA_BOOSTER + OTA_NMOS)
+    upper, upper_pins = row(layout, "ota_upper", OTA_SOURCES + OTA_PMOS)
     pair, pair_pins = row(layout, "ota_pair", OTA_PAIR)
 
     # wells of other nets WELL_GAP apart, axis past the pair
-    pair_x = pmos.dbbox().right + WELL_GAP - pair.dbbox().left
+    pair_x = upper.dbbox().right + WELL_GAP - pair.dbbox().left
     axis = pair_x + device_right(pair) + AXIS_GAP / 2
-    nmos_x = axis - AXIS_GAP / 2 - device_right(nmos)
-    sources_x = nmos_x + nmos.dbbox().left - WELL_GAP - sources.dbbox().right
+    lower_x = axis - AXIS_GAP / 2 - device_right(lower)
 
-    pins = {"low": place_half(cell, [(nmos, nmos_x, nmos_pins)], axis, False),
-            "middle": place_half(cell, [(sources, sources_x, source_pins)], axis, False)}
-    bottom = max(y for band_pins in pins.values() for _, _, y in band_pins) + 0.145 + CHANNEL
+    pins = {"low": place_half(cell, [(lower, lower_x, lower_pins)], axis, False)}
+    bottom = max(y for _, _, y in pins["low"]) + 0.145 + CHANNEL
     levels, top = band_levels(bottom)
 
-    reach = max(y for _, _, y in pmos_pins + pair_pins) + 0.145
-    pins["high"] = place_half(cell, [(pmos, 0, pmos_pins), (pair, pair_x, pair_pins)], axis, True,
+    reach = max(y for _, _, y in upper_pins + pair_pins) + 0.145
+    pins["high"] = place_half(cell, [(upper, 0, upper_pins), (pair, pair_x, pair_pins)], axis, True,
                               top + CHANNEL + reach)
     ota_channel(cell, pins, levels, axis)
     return cell
