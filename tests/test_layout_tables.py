@@ -13,18 +13,39 @@ import mdac_core  # noqa: E402
 KINDS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
-def schematic(name):
-    """{device: (kind, w, l, {drain, source}, gate, bulk)} of spice/NAME.spice."""
+def device(line, rename=str, prefix=""):
+    """(name, (kind, w, l, {drain, source}, gate, bulk)) of a MOS line, or None."""
+    words = line.split()
+    if len(words) < 6 or words[5] not in KINDS:
+        return None
+    drain, gate, source, bulk = (rename(net) for net in words[1:5])
+    values = dict(word.split("=") for word in words[6:])
+    w, l = (float(values[key].rstrip("u")) for key in ("w", "l"))
+    return prefix + words[0], (KINDS[words[5]], round(w, 3), l, frozenset((drain, source)), gate, bulk)
+
+
+def subcircuits(name):
+    """{subcircuit: (pins, lines)} of spice/NAME.spice."""
     text = (ROOT / f"spice/{name}.spice").read_text().replace("\n+", " ")
-    body = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S).group(0)
-    devices = {}
-    for line in body.splitlines():
+    return {match.group(1): (match.group(2).split(), match.group(3).splitlines())
+            for match in re.finditer(r"^\.subckt (\S+) (.*?)$(.*?)^\.ends", text, re.M | re.S)}
+
+
+def schematic(name, instances=None):
+    """{device: (kind, w, l, {drain, source}, gate, bulk)} of spice/NAME.spice, flattened one
+    level through INSTANCES, which give each instance's device prefix and internal net suffix."""
+    circuits = subcircuits(name)
+    found = []
+    for line in circuits[name][1]:
         words = line.split()
-        if len(words) > 5 and words[5] in KINDS:
-            values = dict(word.split("=") for word in words[6:])
-            w, l = (float(values[key].rstrip("u")) for key in ("w", "l"))
-            devices[words[0]] = (KINDS[words[5]], round(w, 3), l, frozenset(words[1:4:2]), words[2], words[4])
-    return devices
+        if words and words[0] in (instances or {}):
+            pins, body = circuits[words[-1]]
+            prefix, suffix = instances[words[0]]
+            nets = dict(zip(pins, words[1:-1]))
+            found += [device(inner, lambda net: nets.get(net, net + suffix), prefix) for inner in body]
+        else:
+            found.append(device(line))
+    return dict(item for item in found if item)
 
 
 def drawn(table, rename=None):
@@ -39,8 +60,8 @@ def drawn(table, rename=None):
     return widths, shapes
 
 
-def check(name, halves):
-    want = schematic(name)
+def check(name, halves, instances=None):
+    want = schematic(name, instances)
     widths, shapes = Counter(), {}
     for table, rename in halves:
         half_widths, half_shapes = drawn(table, rename)
@@ -78,8 +99,10 @@ def test_cmfb_table():
 
 
 def test_ota_table():
-    devices = {"xm1": "xm2", "xm3": "xm4", "xm5": "xm6", "xm7": "xm8", "xm9": "xm10", "xm11": "xm12",
-               "xm13": "xm14"}
-    half = mdac_core.OTA_SOURCES + mdac_core.OTA_PMOS + mdac_core.OTA_PAIR + mdac_core.OTA_NMOS
+    devices = {"xm1": "xm2", "xm3": "xm4", "xm5": "xm6", "xm7": "xm8", "xm9": "xm10"}
+    devices.update({f"xbn.{name}": f"xbp.{name}" for name in
+                    ("xf1", "xf2", "xf3", "xf4", "xp1", "xp2", "xp3", "xp4", "xp5", "xp6", "xp7")})
+    instances = {"xcore": ("", ""), "xbn": ("xbn.", "_n"), "xbp": ("xbp.", "_p")}
+    half = mdac_core.OTA_SOURCES + mdac_core.OTA_PMOS + mdac_core.OTA_PAIR + mdac_core.OTA_BOOSTER + mdac_core.OTA_NMOS
     other = mirrored(half, devices)
-    check("ota", [(half, None), (other, twins(mdac_core.OTA_TWINS))])
+    check("ota", [(half, None), (other, twins(mdac_core.OTA_TWINS))], instances)
