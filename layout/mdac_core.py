@@ -173,11 +173,10 @@ OTA_TWINS   = {"inp": "inn", "foldn": "foldp", "outn": "outp", "gcn": "gcp", "sr
 # mode (vdd and vss about 0.65 mA, tail 0.27 mA, folding nodes 0.3 mA, sources
 # 0.16 mA).
 OTA_BANDS = {"low":  [("vdd", 0.5), ("vbp", 0.24), ("bt_n", 0.24), ("lift_n", 0.24), ("lref_n", 0.24),
-                      ("vbnc", 0.24), ("mir_n", 0.24), ("tail_n", 0.24), ("vss", 2.0), ("cmc", 0.24),
-                      ("foldn", 1.0), ("foldp", 1.0), ("gcn", 0.24), ("gcp", 0.24), ("outn", 0.5), ("outp", 0.5)],
-             "high": [("vbpc", 0.24), ("outn", 0.5), ("outp", 0.5), ("srcn", 0.6), ("srcp", 0.6),
-                      ("vbp", 0.24), ("foldn", 1.0), ("foldp", 1.0), ("inp", 0.24), ("inn", 0.24),
-                      ("tail", 1.0), ("vdd", 2.0)]}
+                      ("mir_n", 0.24), ("tail_n", 0.24), ("vbnc", 0.24), ("vss", 2.0), ("foldn", 1.0), ("foldp", 1.0),
+                      ("cmc", 0.24), ("gcn", 0.24), ("gcp", 0.24), ("outn", 0.5), ("outp", 0.5)],
+             "high": [("vbpc", 0.24), ("outn", 0.5), ("outp", 0.5), ("vbp", 0.24), ("srcn", 0.6), ("srcp", 0.6),
+                      ("foldn", 1.0), ("foldp", 1.0), ("inp", 0.24), ("inn", 0.24), ("tail", 1.0), ("vdd", 2.0)]}
 OTA_AXIS_JUMPERS = [("foldn", 0.5), ("outn", 1.5)]      # left of the axis
 OTA_END_JUMPERS  = [("vbp", 0.0), ("vdd", 1.0)]         # beyond the left end
 
