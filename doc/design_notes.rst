@@ -815,56 +815,95 @@ extract``, not from a sign-off run of the core's own configuration.
    vss and drop out of the match as shorted devices.
 
 5.15 OTA
-   The OTA measures 137.48 um by 45.46 um and holds 58 PCell instances of
-   the 15 MOS of ``spice/ota.spice``. The NMOS and the PMOS sources (xm9,
-   xm10) sit below a channel of Metal3 tracks, and the other PMOS are turned
-   over above it. In the upper row the PMOS cascodes sit at the outer ends,
-   then the booster loads (xm13, xm14) and a half of the tail on each side of
-   the input pair, whose own NWell is tied to tail. The lower row holds the
-   sources at the outer ends and the sinks, NMOS cascodes and boosters in the
-   middle.
+   The OTA measures 203.32 um by 47.28 um and holds 64 PCell instances of
+   the 33 MOS of ``spice/ota.spice``, which are ota_core and its two
+   ota_booster instances. The lower row holds each booster at its outer end,
+   then the sinks (xm3, xm4) and the NMOS cascodes (xm5, xm6) towards the
+   middle. The upper row is turned over above a channel of Metal3 tracks. It
+   holds the sources (xm9, xm10) at the outer ends, then the PMOS cascodes
+   (xm7, xm8), a half of the tail on each side, and the input pair in the
+   middle, whose own NWell is tied to tail.
 
    Both rows are mirrored about one axis through the input pair, with the p
-   and n devices swapped in the mirror image. Every matched set is split into
-   units that read ABBA in each half (four units of 16 um for xm1 and xm2),
-   so each set is common-centroid and the two sides see the same
-   surroundings. xm9 and xm10 are drawn as 20 fingers of 5 um instead of 25
-   of 4 um, because each half must hold 50 um of both. Their width and length
-   are the schematic's, and the junction areas differ slightly from its as
-   and ad.
+   and n devices swapped in the mirror image. Every matched set of the main
+   path is split into units that read ABBA in each half, so each set is
+   common-centroid about the axis and the two sides see the same
+   surroundings. The units are given in the table below. Every unit keeps
+   the schematic's finger width.
 
-   The channel has three bands. Risers from the NMOS end in the low band,
-   those from the sources in the middle band and those from the turned-over
-   PMOS in the high band, so no riser from below meets one from above. Metal2 jumpers 0.7 um wide join the
-   bands, for foldp, foldn, outp, outn, gcp and gcn at the axis and for the
-   sources' nets beyond the outer ends. The p and n twins lie on adjacent
-   tracks. vdd and vss are 2 um wide, tail 1 um and the folding nodes
-   0.8 um, so no track carries more than 0.35 mA/um in fast mode. vbnc has
-   no device in the cell, but the lvs check refuses a port without a label,
-   so vbnc is a labelled Metal3 stub 1 um long.
+   ==========  =================  =================
+   Devices     Unit W, L (um)     Units a device
+   ==========  =================  =================
+   xm1, xm2    16, 0.13           4
+   xm9, xm10   32, 0.5            4
+   xm7, xm8    60, 0.5            4
+   xm3, xm4    40, 0.5            4
+   xm5, xm6    40, 0.2            4
+   xmt         100, 0.5           2, one a side
+   ==========  =================  =================
 
-   The cell gave zero violations in both decks, ``layout/rules.py`` found it
-   clean, and netgen matched it uniquely through ``signoff extract`` against
-   the schematic without its cparasitic wire estimates. Magic gives the
-   following wiring capacitance of each net, coupling to every other net
-   included. The outputs differ by the tracks beside them, which are not the
-   same for the two twins of a pair.
+   The booster xbn (foldn, gcn) sits at the left end of the lower row and
+   xbp, its mirror image, at the right end. In each booster the followers xf1 and xf2 sit side by side, as
+   do the pair devices xp1 and xp2. The booster's PMOS share one NWell on
+   vdd and its NMOS share the sinks' substrate tie strip.
 
-   ======  =========  =========  ==========
-   Nets    p (fF)     n (fF)     p - n (fF)
-   ======  =========  =========  ==========
-   out     69.9       73.6       -3.6
-   fold    104.3      104.2      +0.1
-   in      26.2       26.4       -0.2
-   gc      78.2       78.1       +0.1
-   src     114.2      117.7      -3.5
-   ======  =========  =========  ==========
+   The channel has two bands. Risers from the lower row end in the low band
+   and those from the upper row in the high band, so no riser from below
+   meets one from above. Metal2 jumpers 0.7 um wide join the bands for
+   foldp, foldn, outp and outn at the axis and for vdd and vbp beyond the
+   outer ends. The low band's vdd and vbp only serve the boosters and stop
+   short of the axis. Each booster's own nets (lift, lref, mir, tail and bt)
+   have short tracks in the low band, shared with the other booster's twin
+   at the other end. Twins that span the axis lie on adjacent tracks, with
+   vss beside foldn and cmc beside foldp, and the outputs sit between the
+   vbpc and vbp tracks. vbnc lies between the booster tracks and vss, away
+   from every signal. vdd and vss are 2 um wide, tail and the folding nodes
+   1 um, so no track carries more than 0.35 mA/um at the schematic's
+   currents in fast mode.
 
-   The folding nodes carry about 20 times the 5 fF that the schematic
-   estimates. Most of it couples to tail (31 fF) along the input pair's
-   fingers and risers, and to vss and the other fold node (17 fF each). The
-   outputs carry about 7 times the 10 fF estimated, which is still small
-   beside the 3.1 pF load.
+   The cell gave zero violations in both of the kit's decks
+   (``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc``), run by hand with KLayout
+   on one thread on a GDS that holds the ota cell alone, and
+   ``layout/rules.py`` found it clean. For LVS the same GDS was extracted by
+   ``signoff extract`` with a scratch configuration against a scratch
+   schematic, which is ``spice/ota.spice`` flattened through xcore, xbn and
+   xbp, with the cparasitic wire estimates xcw1 to xcw4 dropped. Netgen
+   matched it uniquely (43 devices after parallel merging and 27 nets on
+   each side). Neither check was run by signoff itself.
+
+   Magic gives the following wiring capacitance, from the same extraction
+   (capacitance only, no junctions). Couplings are counted on both nets, and
+   vss includes the substrate. The booster nets are those of xbn, and xbp's
+   agree within 0.1 fF.
+
+   ======  ==========  ========  =============  ==============================
+   Net     Total (fF)  vss (fF)  Others (fF)    Largest couplings (fF)
+   ======  ==========  ========  =============  ==============================
+   outp    155.9       8.8       147.2          foldp 63.3, srcp 25.3,
+                                                outn 23.4, vbp 18.3
+   outn    155.7       8.7       147.0          foldn 58.4, srcn 26.6,
+                                                vbpc 23.9, outp 23.4
+   foldp   205.3       44.9      160.4          outp 63.3, tail 30.8,
+                                                foldn 22.0, cmc 20.0
+   foldn   200.3       61.8      138.5          outn 58.4, tail 30.8,
+                                                foldp 22.0
+   gcp     49.0        12.0      37.0           foldp 10.5, gcn 6.2, outn 6.1
+   gcn     52.1        12.0      40.2           cmc 11.6, foldn 9.5, gcp 6.2
+   lift    12.2        2.7       9.5            bt 2.6, lref 2.4, tail 1.8
+   lref    13.9        2.8       11.1           mir 3.2, lift 2.4, vdd 2.3
+   mir     12.5        1.4       11.1           vdd 3.5, lref 3.2, gcn 1.8
+   tail    6.8         1.4       5.4            lift 1.8, mir 1.2, gcn 1.0
+   vbnc    37.5        29.6      7.9            foldn 1.1, foldp 1.1
+   ======  ==========  ========  =============  ==============================
+
+   Most of each output's wiring couples to its own folding node inside the
+   NMOS cascode, whose drain and source stripes alternate along its 32
+   fingers. The folding nodes carry about 40 times the 5 fF that the
+   schematic estimates and the outputs about 16 times the 10 fF. The two
+   sides differ by the tracks beside their twins. foldp couples 20.0 fF to
+   cmc against 4.5 fF for foldn, which has 17 fF more to vss instead, and
+   gcn couples 11.6 fF to cmc against 2.1 fF for gcp. cmc itself carries
+   95 fF besides the sinks' gates, so the unbalance it sees is small.
 
 5.16 Loop and settling with the extracted wiring
    The loop and settle benches were run with the drawn core in place of
