@@ -58,11 +58,15 @@ xm4   foldp cmc  vss   vss  sg13_lv_nmos w=160u l=0.5u  ng=32 as=31.9p  ad=30.4p
 xm5   outn  gcn  foldn vss  sg13_lv_nmos w=160u l=0.2u  ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
 xm6   outp  gcp  foldp vss  sg13_lv_nmos w=160u l=0.2u  ng=32 as=31.9p  ad=30.4p  ps=182.8u pd=172.2u
 
-* wire estimates on the outputs and folding nodes
-xcw1  outp  vss cparasitic c=10f
-xcw2  outn  vss cparasitic c=10f
-xcw3  foldp vss cparasitic c=5f
-xcw4  foldn vss cparasitic c=5f
+* wiring of the drawn cell, from its extraction (design notes 5.15), each
+* output's coupling to its folding node and to the source node taken to vss
+xcw1  outp  vss  cparasitic c=130f
+xcw2  outn  vss  cparasitic c=130f
+xcw3  outp  outn cparasitic c=23f
+xcw4  foldp vss  cparasitic c=140f
+xcw5  foldn vss  cparasitic c=140f
+xcw6  gcp   vss  cparasitic c=50f
+xcw7  gcn   vss  cparasitic c=50f
 .ends
 
 * ---------------------------------------------------------------------------
