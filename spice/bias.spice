@@ -35,6 +35,9 @@ xmgo  vng  fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * ---------------------------------------------------------------------------
 * vbp diode at the density of the OTA sources, about 5 uA in fast mode
 xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vbp moved by 12 to 15 mV within 40 ns of a large step, kicked through the
+* tail's Cgd, so it is held to vdd by 2.4 pF
+xcd0  vbp  vdd  cap_cmim w=40u l=40u
 
 * vbn from a replica of one OTA sink, at the sinks' current density for
 * sources at 1.2 times half the tail. The self-cascode xmn1 runs in weak
