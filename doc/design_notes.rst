@@ -524,22 +524,25 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    deck needs neither the corner's name nor a designed current.
 
    The figures below are from ``signoff sim`` of ``startup`` at each
-   corner in both modes (schematic, no mismatch). Both cases end at the
+   corner in both modes (schematic, no mismatch), with the booster-pair
+   OTA of 4.22 and vbp held to vdd (4.23). Both cases end at the
    reference's tail current to five digits, and xms3 of the reference
    carried no current that the deck could print. The core and its floor
-   do not depend on the mode.
+   do not depend on the mode. The 2.4 pF on vbp slowed the start in
+   low-power mode, where vbp's diode carries an eighth of the current
+   (1.80 us at slow_cold before it).
 
    ==========  ==========  =========  ===========  =========  =========  ==========
    Corner      Mode        Ramp (us)  Forced (us)  Tail (uA)  Core (uA)  Floor (uA)
    ==========  ==========  =========  ===========  =========  =========  ==========
-   typ         fast        0.91       0.10         269.3      8.05       3.04
-   typ         low power   1.08       0.45         36.6       8.05       3.04
-   slow        fast        0.91       0.12         235.9      7.84       3.43
-   slow        low power   1.12       0.49         32.8       7.84       3.43
-   slow_cold   fast        1.01       0.15         139.9      4.95       1.67
-   slow_cold   low power   1.80       0.75         19.3       4.95       1.67
-   fast        fast        0.90       0.07         293.0      7.81       2.46
-   fast        low power   1.06       0.34         39.3       7.81       2.46
+   typ         fast        1.01       0.28         269.4      8.05       3.04
+   typ         low power   2.53       1.29         36.6       8.05       3.04
+   slow        fast        1.11       0.34         236.0      7.84       3.43
+   slow        low power   2.91       1.56         32.8       7.84       3.43
+   slow_cold   fast        1.45       0.53         140.3      4.95       1.67
+   slow_cold   low power   4.67       2.94         19.3       4.95       1.67
+   fast        fast        0.92       0.23         293.1      7.81       2.46
+   fast        low power   2.18       1.11         39.3       7.81       2.46
    ==========  ==========  =========  ===========  =========  =========  ==========
 
    The deck was also run on scratch copies. With xms2 narrowed to 0.15 um,
@@ -553,8 +556,9 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    The ratio of eight between the modes is now the row ``mode_ratio`` on
    ``tail_ratio`` of ``bias_op``, held to 7 to 9. Fast mode adds seven leg
    units of 1/1 um to the one of low power, and the mirrors run at other
-   drain voltages in the two modes. ``bias_op`` gives 7.35 at typ, 7.18 at
-   slow, 7.26 at slow_cold and 7.45 at fast (schematic, ``signoff sim``),
+   drain voltages in the two modes. ``bias_op`` gives 7.35 at typ, 7.19 at
+   slow, 7.27 at slow_cold and 7.45 at fast (schematic, ``signoff sim``,
+   with the OTA of 4.22),
    and the limits allow one leg unit either way. The fault
    ``mode_leg_grounded`` is aimed at this row, and with it ``tail_ratio``
    is 1.00 at every corner. This was run through the faults check of
@@ -603,6 +607,106 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    24,000 CPU seconds, so 8 cores of this machine cannot finish it in
    under 50 minutes however it is packed. The new packing has not yet
    been timed on a clean clone.
+
+4.22 NMOS cascodes cut off in slewing, and the folding-node level (R9, R10)
+   In every large step at slow_cold the booster of the slewing side pulled
+   its cascode gate to ground within 2 ns, the NMOS cascode turned off,
+   its folding node fell to 8 mV and the output ran to 0.96 V. Each sink
+   carried about 265 uA against a 270 uA tail, so a cascode had no current
+   left whenever the input pair steered the whole tail into its folding
+   node. The one-transistor booster's 4/1 um load, about 1.3 uA there,
+   needed about 25 ns to lift the gate again, so ``settle`` at slow_cold
+   gave 8.62 mV and the reversal 66.6 mV. The same booster set the folding
+   node at its own Vgs, 0.32 V at slow_cold, so the low-edge cascode left
+   saturation (4.5) and ``conv`` there missed by 2 codes.
+
+   Each source now carries about 1.2 times half the tail (128 um, 159 uA
+   at typ in fast mode), so each sink carries 294 uA and a cascode keeps
+   about 24 uA while the pair slews. The boosters are NMOS pairs with a
+   mirror load. PMOS followers lift the folding node and the reference,
+   vbnc, into the pair's input range, and the pair drives the cascode gate
+   from its own 11 uA tail. The gate cannot fall below that tail node,
+   about 0.3 V, so a cascode is never held at ground. vbnc comes from the
+   bias's replica of one sink, self-cascoded by a wide device in weak
+   inversion on a ninth of the replica's current, so it sits a
+   weak-inversion Vgs below vbn and follows the sinks' Vdsat. The
+   reference follower runs at three times the current density of the
+   folding-node follower, which places the folding node about 40 mV above
+   that level. The sinks (160 um), NMOS cascodes (160/0.2 um) and PMOS
+   cascodes (240/0.5 um) were widened with their currents, and the
+   replica's ratio follows the new sink current. The table below gives the
+   folding node against the sinks' Vdsat at the -0.25 V edge (a scratch
+   copy of ``ota_op`` with the devices' operating points saved, fast mode,
+   schematic, before the drawn wiring of 5.15 and the capacitor of 4.23
+   were added).
+
+   ==========  ============  ===========  ===================
+   Corner      Folding (V)   Vdsat (V)    Cascode Vds (V)
+   ==========  ============  ===========  ===================
+   typ         0.188         0.133        0.155
+   slow        0.192         0.151        0.091
+   slow_cold   0.132         0.099        0.149
+   fast        0.173         0.110        0.230
+   ==========  ============  ===========  ===================
+
+   This OTA is the first of the two versions that this repair allowed, and
+   it is kept. It was run through ``ota_op``, ``settle`` and ``conv`` at
+   slow_cold before the other corners. The figures below are from
+   ``signoff sim`` of each bench (schematic, with the drawn cell's wiring
+   of 5.15 on the OTA and vbp held to vdd as in 4.23). The settle error is
+   fast mode only, as its row is, and the reversal is given as fast mode /
+   low power.
+
+   ==========  =============  =============  ==========  ===========  ======  ========  =========
+   Corner      Gain mid (dB)  Worse edge     Settle      Reversal     pm      Booster   CMFB
+               fast / LP      fast / LP      (mV)        (mV)         (deg)   pm (deg)  error (mV)
+   ==========  =============  =============  ==========  ===========  ======  ========  =========
+   typ         55.9 / 58.2    52.8 / 56.4    0.053       0.14 / 0.11  80.3    81.2      2.0
+   slow        52.7 / 53.8    43.1 / 51.5    0.217       0.01 / 0.52  80.9    84.4      2.6
+   slow_cold   58.1 / 62.2    54.6 / 60.7    0.435       0.02 / 0.06  78.9    79.9      1.1
+   fast        59.5 / 64.0    57.5 / 62.1    0.020       0.30 / 0.34  79.4    77.5      1.7
+   ==========  =============  =============  ==========  ===========  ======  ========  =========
+
+   ``conv`` at slow_cold gave 1 code in both modes, with a sum error of 1
+   and trimmed gain errors of 0.137 % (fast mode) and 0.029 % (low
+   power), against 2 codes and 1.01 % before. ``loop`` prints the margin
+   of the boosters, cut at both booster inputs in phase and in antiphase
+   in each of its four states, and the row ``booster_pm`` holds it to
+   45 degrees. The boosters cross at 62 to 117 MHz in fast mode, below the
+   main loop's 166 to 273 MHz, so a slow settling doublet remains, and it
+   is inside the settle error above. The first booster pairs of 4.5 rang
+   at 21 to 38 degrees and crossed at 250 to 490 MHz. The OTA and CMFB draw
+   0.813 mW at typ in fast mode in ``ota_op``.
+
+   The worse-edge gain misses its 54 dB row at typ in fast mode and at
+   slow. At slow the +0.25 V edge leaves 0.29 V for the PMOS source and
+   cascode, and their Vdsat at that corner's currents are 0.174 V and
+   0.153 V, so one of them works in triode there whatever the bias of the
+   cascode. The sources' Vdsat is set by the vbp diode's density, and
+   their current by the margin of R9 above half the tail. The low edge
+   at slow has the same squeeze on the NMOS side (0.151 V and 0.137 V).
+
+4.23 vbp kicked by the tail (finding 21)
+   ``settle`` now saves vbp and prints its largest movement within 40 ns
+   of each step. With the OTA of 4.22 it moved by 12.1 to 14.9 mV in fast
+   mode and 12.3 to 17.6 mV in low-power mode, kicked through the tail's
+   Cgd. A 2.4 pF MIM capacitor from vbp to vdd brought it to 4.9 to
+   6.6 mV, and the settle and reversal figures of 4.22 are with it. The
+   mode switch of ``bias_op`` stays within 1 us: the tail leaves its 10 %
+   band 0.49 to 0.83 us after a switch to low power and 0.22 to 0.32 us
+   after a switch back (schematic, ``signoff sim``).
+
+4.24 Loop state with no operating point
+   In a trial of the one-transistor booster with a wider load, made when
+   the second circuit was reviewed, the gain-2 state in ph2 at slow_cold
+   had no proper operating point, and ``loop``
+   printed its margin as 0 with a crossover of 12 kHz. The deck now checks
+   each state's operating point (output common mode within 50 mV of vocm,
+   differential output within 50 mV of zero) and its crossover (above
+   1 MHz). Where a state fails, it prints no ``pm_deg`` or ``cm_pm_deg``,
+   so both rows fail as not measured. A scratch copy with the crossover
+   threshold raised above every state's printed no margin and named all
+   four states.
 
 5. Layout of the MDAC Core
 ==========================

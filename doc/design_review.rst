@@ -434,3 +434,117 @@ opposite edge from the slow corners; its cause has not been traced. The
 start-up figures at the crossings are read against the design current of
 the corner whose supply and temperature they share, so only the check
 against a zero-current state holds there.
+
+7. Review of the Second Circuit
+===============================
+
+The second circuit was reviewed with its netlists, benches, design notes
+and pending list, and the settle waveforms at slow_cold were read with the
+OTA's internal nodes saved (findings 17 to 23). The revision that followed
+was reviewed once more (findings 24 to 28). The table gives each finding
+and its state in this version. The figures are schematic, from
+``signoff sim`` runs of this version (``doc/design_notes.rst`` 4.20 to
+4.24), unless a clean-clone run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - In a large step at slow_cold the slewing side's booster grounds its
+       cascode gate, the NMOS cascode turns off and its 1.3 uA load needs
+       about 25 ns to lift it, because each sink carries less than the
+       tail (settle 8.62 mV, reversal 66.6 mV).
+     - serious
+     - Sources at 1.2 times half the tail, so each sink carries more than
+       the tail, and booster pairs whose output cannot fall below their
+       tail node (R9, design notes 4.22). settle at slow_cold 0.435 mV,
+       reversal 0.015 and 0.06 mV.
+     - ``settle`` (rows ``settle`` and ``reversal``) at every corner,
+       both modes.
+   * - 18
+     - The one-transistor booster sets the folding node at its own Vgs,
+       so a faster booster lifts it and the low-edge cascode leaves
+       saturation (conv 4 codes at slow_cold in the trial).
+     - serious
+     - The folding node follows vbnc, a weak-inversion Vgs below the sink
+       replica's gate, through the booster pairs (R10, 4.22). conv at
+       slow_cold 1 code in both modes.
+     - ``ota_op`` at both edges, ``conv`` (trim figures) and ``loop`` at
+       every corner and mode; the worse-edge gain misses at typ in fast
+       mode and at slow and is listed.
+   * - 19
+     - startup reads the supply current of an OTA with open outputs
+       against a hand equation that is 22 % off at slow.
+     - serious
+     - Outputs held at a copy of VOCM, current read in the OTA tail,
+       referred to a kicked copy of the same bias (R11, 4.20).
+     - ``startup`` at every corner and mode (4.67 us worst).
+   * - 20
+     - comp_hi at slow_cold uses about 130 mV of the 125 mV that
+       redundancy gives.
+     - serious
+     - Not in this version. The reference pair at the output common mode
+       and comp_offset at slow_cold are listed (R12).
+     - ``comp_tran`` rows, listed; ``comp_offset_slow_cold``, listed.
+   * - 21
+     - vbp has no decoupling and the tail kicks it in a reversal.
+     - moderate
+     - ``settle`` saved vbp: 12.1 to 17.6 mV within 40 ns. A 2.4 pF
+       capacitor to vdd brought it to 4.9 to 6.6 mV, and the mode switch
+       stays within 1 us (4.23).
+     - ``settle`` prints ``vbp_move_mv``; ``bias_op`` prints the switch
+       times.
+   * - 22
+     - No bench starts the OTA and the switched-capacitor CMFB from empty
+       capacitors, and the first EOC after reset is flagged valid.
+     - serious
+     - Not in this version (R13).
+     - ``wake_up``, listed.
+   * - 23
+     - The sine bench reads its input 1.2 ns before the top plate opens.
+     - dropped
+     - None: the error is about 1.5 uV.
+     - none needed
+   * - 24
+     - With sources above half the tail the vbn replica and the widths
+       no longer fit: the output common mode rises and the edges lose
+       headroom.
+     - serious
+     - The replica follows the new ratio and the devices were widened
+       with their currents (4.22). ``cmfb_tran`` error -0.7 to 2.6 mV.
+     - ``cmfb_tran`` and ``ota_op`` at every corner and mode.
+   * - 25
+     - The trial's one-transistor booster is not the booster-pair OTA,
+       whose boosters rang, and the trial's reversal has no margin for
+       the drawn wiring.
+     - serious
+     - The kept OTA's booster margin is 77.5 degrees or more, and settle
+       and the reversal are run with the drawn cell's extracted wiring
+       (4.22, 5.15).
+     - ``loop`` (row ``booster_pm``) and ``settle`` at every corner and
+       mode.
+   * - 26
+     - A kicked reference with a live start-up branch passes a start-up
+       that never releases, and zero can be compared with zero.
+     - serious
+     - The reference's xms3 is disabled, and the reference must exceed
+       half the bias equation (4.20).
+     - ``startup``; scratch runs of 4.20.
+   * - 27
+     - A wake-up bench that only prints a frame count cannot fail.
+     - serious
+     - Not in this version (R13).
+     - ``wake_up``, listed.
+   * - 28
+     - conv could close on three attempts alone, slow was left out of the
+       edge gain, and settle was asked for in both modes.
+     - serious
+     - conv and the edge gain are held at every corner in both modes,
+       settle in fast mode and the reversal in both.
+     - ``conv``, ``ota_op`` and ``settle`` rows.
