@@ -667,6 +667,16 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    fast        59.5 / 64.0    57.5 / 62.1    0.020       0.30 / 0.34  79.4    77.5      1.7
    ==========  =============  =============  ==========  ===========  ======  ========  =========
 
+   A scratch copy of ``settle`` at slow_cold in fast mode saved the
+   cascode gates, folding nodes and cascode currents. Within 40 ns of each
+   step the gates fell no lower than 0.434 V and ended at 0.556 to
+   0.580 V, their levels at rest, and the folding nodes fell no lower than
+   75 mV and ended at 132 to 133 mV. In the full-scale steps and the
+   reversals the current of one cascode still fell under 1 uA for a
+   moment about 4.5 ns after the switches closed, while its gate stayed
+   above 0.43 V. That dip was not traced further, because it leaves no
+   error that ``settle`` can see.
+
    ``conv`` at slow_cold gave 1 code in both modes, with a sum error of 1
    and trimmed gain errors of 0.137 % (fast mode) and 0.029 % (low
    power), against 2 codes and 1.01 % before. ``loop`` prints the margin
@@ -691,7 +701,7 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    of each step. With the OTA of 4.22 it moved by 12.1 to 14.9 mV in fast
    mode and 12.3 to 17.6 mV in low-power mode, kicked through the tail's
    Cgd. A 2.4 pF MIM capacitor from vbp to vdd brought it to 4.9 to
-   6.6 mV, and the settle and reversal figures of 4.22 are with it. The
+   6.8 mV, and the settle and reversal figures of 4.22 are with it. The
    mode switch of ``bias_op`` stays within 1 us: the tail leaves its 10 %
    band 0.49 to 0.83 us after a switch to low power and 0.22 to 0.32 us
    after a switch back (schematic, ``signoff sim``).

@@ -464,7 +464,9 @@ and its state in this version. The figures are schematic, from
      - Sources at 1.2 times half the tail, so each sink carries more than
        the tail, and booster pairs whose output cannot fall below their
        tail node (R9, design notes 4.22). settle at slow_cold 0.435 mV,
-       reversal 0.015 and 0.06 mV.
+       reversal 0.015 and 0.06 mV. A cascode's current still dips under
+       1 uA for a moment after a full-scale step, with its gate above
+       0.43 V.
      - ``settle`` (rows ``settle`` and ``reversal``) at every corner,
        both modes.
    * - 18
@@ -496,7 +498,7 @@ and its state in this version. The figures are schematic, from
      - vbp has no decoupling and the tail kicks it in a reversal.
      - moderate
      - ``settle`` saved vbp: 12.1 to 17.6 mV within 40 ns. A 2.4 pF
-       capacitor to vdd brought it to 4.9 to 6.6 mV, and the mode switch
+       capacitor to vdd brought it to 4.9 to 6.8 mV, and the mode switch
        stays within 1 us (4.23).
      - ``settle`` prints ``vbp_move_mv``; ``bias_op`` prints the switch
        times.
