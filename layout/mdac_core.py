@@ -730,7 +730,7 @@ GAP      = 2.0                            # between stacked cells
 # vertical Metal4 lanes left of the array, joining the pair cells, the bootswitches and the trim band
 LEFT_LANES  = ["vss", "vdd", "vrefn", "vrefp", "btp_a", "btp_b"]
 LEFT_X      = -6.0
-# and right of it, down to the CMFB, the OTA slot and the summing-node switches
+# and right of it, down to the summing-node switches and the OTA
 RIGHT_LANES = ["vdd", "outp", "btn_a", "btn_b", "outn", "vss"]
 RIGHT_X     = 204.9
 LANE_PITCH  = 1.6          # wide, to keep the long lanes off each other
@@ -783,15 +783,31 @@ TRIM_BAND   = ["btp_a", "btn_a", "btp_b", "btn_b", "vrefn", "vdd", "vss", "g2_a"
 TRIM_DROPS  = ["bt", "g2", "vrefn", "vdd", "vss", "trim0", "trim1", "trim2", "trim3",
                "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
 
-# right of the array: summing-node switches turned by 90 degrees, the OTA slot and the CMFB under it
+# right of the array: summing-node switches turned by 90 degrees, then the OTA turned by 90
+# degrees with its axis between xp and xn, then the turned CMFB on the same axis
 SUMMING_X   = 215.0        # tp_a track
-OTA_SLOT    = (232.0, -50.0, 312.0, 10.0)
+OTA_X       = 232.0        # left edge, the input pair's side
 OTA_LEFT    = {"xp": -10.1, "xn": -15.1}
-OTA_BOTTOM  = {"vbp": 290.0, "vbpc": 291.0, "vbnc": 292.0}
-CMFB_DX     = 260.0
-CMFB_TOP    = -54.0
-CMFB_RISERS = {"outp": 265.0, "cmc": 272.0, "vss": 278.0, "vdd": 283.0}     # outn mirrors outp
-GAP_BAND    = {"outp": -53.4, "vss": -52.8, "outn": -52.2, "vdd": -51.6}
+OTA_AXIS    = (OTA_LEFT["xp"] + OTA_LEFT["xn"]) / 2
+OTA_INPUTS  = {"xp": "inn", "xn": "inp"}
+CMFB_X      = 282.0        # left edge, the tracks' side
+
+# Metal4 across the OTA, as net, y and the band of the OTA track it lands on. The outputs and
+# rails come from their lanes in Metal3 and rise at LANE_RISE. Both outputs enter above the
+# summing-node switches, so that their lanes end level. The links to the CMFB stay within its
+# row, because its capacitor stacks carry Metal4 pads on the same tracks.
+LANE_RISE   = 231.0
+OTA_ENTRIES = [("outp", OTA_AXIS + 11.2, "high"),
+               ("outn", OTA_AXIS + 13.2, "high"),
+               ("vdd",  OTA_AXIS - 30.0, "high"),
+               ("vss",  OTA_AXIS - 31.0, "low")]
+CMFB_LINKS  = [("outp", OTA_AXIS - 9.36, "low"),
+               ("outn", OTA_AXIS + 9.36, "low"),
+               ("cmc",  OTA_AXIS, "low"),
+               ("vdd",  OTA_AXIS + 6.0, "high"),
+               ("vss",  OTA_AXIS - 6.0, "low")]
+OTA_BIAS    = [("vbp", "high"), ("vbpc", "high"), ("vbnc", "low")]
+BIAS_TAP    = OTA_AXIS - 65.0      # within the vbpc and vbnc tracks
 CMFB_PORTS  = ["vocm", "vbn", "ph1", "ph1_b", "ph2", "ph2_b"]
 RING_TAP_Y  = 60.0         # array's vss ring to its lane
 
@@ -862,6 +878,15 @@ class Placed:
     def y(self, net):
         return self.tracks[net][0].y
 
+    def column(self, net, y):
+        """Via3 on a vertical track at y, the track drawn out to y where it stops short."""
+        a, b = self.tracks[net]
+        low, high = min(a.y, b.y), max(a.y, b.y)
+        if y < low + 0.2 or y > high - 0.2:
+            self.wires.line(METAL3, self.net(net), a.x, min(y, low + 0.2), a.x, max(y, high - 0.2))
+        self.wires.via3(a.x, y)
+        return a.x
+
     def tap(self, net, x):
         """Via3 on a horizontal track at x, the track drawn out to x where it stops short."""
         a, b = self.tracks[net]
@@ -876,7 +901,7 @@ def bottom_track(row, column):
     return (column + 1) * PITCH_X + LARGE / 2 + (row - 1.5) * 2.5
 
 
-def core(layout, top, bus_end, bootswitch_core, cmfb_core):
+def core(layout, top, bus_end, bootswitch_core, cmfb_core, ota_cell):
     wires = Wires(top)
     lanes = {}                       # (side, net): [x, Metal3 arrivals, Metal4 arrivals]
     for index, net in enumerate(LEFT_LANES):
@@ -1023,15 +1048,7 @@ def core(layout, top, bus_end, bootswitch_core, cmfb_core):
     trans = db.DTrans(db.DTrans.R90, db.DVector(SUMMING_X + summing_heights["tp_a"],
                                                  (rows["tp_a"][1] + rows["tp_b"][0]) / 2 - length / 2))
     summing = Placed(wires, summing_cell, trans, summing_heights, summing_extents)
-
-    def column(net, y):
-        """Via3 on a turned track at y, the track drawn out to y where it stops short."""
-        a, b = summing.tracks[net]
-        low, high = min(a.y, b.y), max(a.y, b.y)
-        if y < low + 0.2 or y > high - 0.2:
-            wires.line(METAL3, net, a.x, min(y, low + 0.2), a.x, max(y, high - 0.2))
-        wires.via3(a.x, y)
-        return a.x
+    column = summing.column
 
     for net, (low, high) in rows.items():
         y = (low + high) / 2
@@ -1042,10 +1059,32 @@ def core(layout, top, bus_end, bootswitch_core, cmfb_core):
         vias(top, VIA4, x, y, 0.19, 0)
         rect(top, METAL4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
         wires.keep(METAL4, net, db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
+
+    # OTA turned beside the summing-node switches
+    ota_body, ota_tracks = ota_cell
+    box = ota_body.dbbox()
+    trans = db.DTrans(db.DTrans.R90, db.DVector(OTA_X + box.top, OTA_AXIS - box.center().x))
+    top.insert(db.DCellInstArray(ota_body.cell_index(), trans))
+    turned, inputs, pins = {}, {local: net for net, local in OTA_INPUTS.items()}, ports("ota")
+    for band, local, track in ota_tracks:
+        net = inputs.get(local, local if local in pins else "ota." + local)
+        placed = trans * track
+        wires.keep(METAL3, net, placed)
+        turned.setdefault((band, local), []).append(placed)
+
+    def drop(band, local, y):
+        """Via3 on the OTA's turned track at y, which must lie on it."""
+        for placed in turned[band, local]:
+            if placed.bottom + 0.2 <= y <= placed.top - 0.2:
+                wires.via3(placed.center().x, y)
+                return placed.center().x
+        raise ValueError(f"OTA track {band} {local} does not reach y = {y}")
+
     for net, y in OTA_LEFT.items():
         x = column(net, y)
-        wires.line(METAL4, net, x, y, OTA_SLOT[0] - 0.2, y)
-        wires.port(METAL4, net, OTA_SLOT[0] - 0.3, y)
+        end = drop("high", OTA_INPUTS[net], y)
+        wires.line(METAL4, net, x, y, end, y)
+        wires.port(METAL4, net, x + 0.5, y)
     for net in ("vcmi", "topcm_a", "topamp_a", "topcm_b", "topamp_b"):
         a, b = summing.tracks[net]
         wires.port(METAL3, net, a.x, (a.y + b.y) / 2)
@@ -1054,24 +1093,30 @@ def core(layout, top, bus_end, bootswitch_core, cmfb_core):
     wires.line(METAL4, "vss", lanes["right", "vss"][0], y, x, y)
     lanes["right", "vss"][2].append(y)
 
-    # CMFB under the OTA slot
+    # outputs and rails from the lanes across the OTA
+    for net, y, band in OTA_ENTRIES:
+        to_lane("right", net, y, LANE_RISE)
+        wires.via3(LANE_RISE, y)
+        wires.line(METAL4, net, LANE_RISE, y, drop(band, net, y), y)
+
+    # CMFB beside the OTA, on its axis
     cmfb_body, cmfb_heights, cmfb_extents, cmfb_axis = cmfb_core
-    cmfb = Placed(wires, cmfb_body, db.DTrans(CMFB_DX, CMFB_TOP - cmfb_body.dbbox().top), cmfb_heights,
-                  {net: extent for net, extent in cmfb_extents.items()})
-    risers = dict(CMFB_RISERS, outn=2 * (CMFB_DX + cmfb_axis) - CMFB_RISERS["outp"])
-    for net, x in risers.items():
-        wires.line(METAL4, net, x, cmfb.tap(net, x), x, OTA_SLOT[1] - 0.2)
-        if net in GAP_BAND:
-            wires.via3(x, GAP_BAND[net])
-        wires.port(METAL4, net, x, OTA_SLOT[1] - 0.4)
-        if net in GAP_BAND:
-            to_lane("right", net, GAP_BAND[net], x)
-    for net, x in OTA_BOTTOM.items():
-        wires.line(METAL4, net, x, OTA_SLOT[1] - 1.2, x, OTA_SLOT[1] - 0.2)
-        wires.port(METAL4, net, x, OTA_SLOT[1] - 0.4)
+    box = cmfb_body.dbbox()
+    cmfb = Placed(wires, cmfb_body, db.DTrans(db.DTrans.R90, db.DVector(CMFB_X + box.top, OTA_AXIS - cmfb_axis)),
+                  cmfb_heights, cmfb_extents)
+    for net, y, band in CMFB_LINKS:
+        wires.line(METAL4, net, drop(band, net, y), y, cmfb.column(net, y), y)
+    wires.port(METAL4, "cmc", CMFB_X - 1.0, OTA_AXIS)
     for net in CMFB_PORTS:
         a, b = cmfb.tracks[net]
-        wires.port(METAL3, net, min(a.x, b.x) + 0.3, a.y)
+        wires.port(METAL3, net, a.x, min(a.y, b.y) + 0.3)
+
+    # bias stubs out of the OTA's lower end
+    bottom = OTA_AXIS - ota_body.dbbox().width() / 2 - 1.0
+    for net, band in OTA_BIAS:
+        x = drop(band, net, BIAS_TAP)
+        wires.line(METAL4, net, x, BIAS_TAP, x, bottom)
+        wires.port(METAL4, net, x, bottom + 0.2)
 
     # lanes
     for (side, net), (x, ys, joins) in lanes.items():
@@ -1140,7 +1185,8 @@ def jumper(cell, levels, spans, net, x, bands):
 
 
 def ota_channel(cell, pins, levels, axis):
-    """Metal2 risers from the pins, given as {band: [(net, x, y)]}, onto Metal3 tracks."""
+    """Metal2 risers from the pins, given as {band: [(net, x, y)]}, onto Metal3 tracks.
+    Returns the tracks as (band, net, box)."""
     spans = {}
     for band, band_pins in pins.items():
         for net, x, y in band_pins:
@@ -1159,18 +1205,21 @@ def ota_channel(cell, pins, levels, axis):
         jumper(cell, levels, spans, twin(net), 2 * axis - outer + offset, ("low", "high"))
 
     # The low band's vdd and vbp stop short of the axis, because the high band joins the halves.
+    tracks = []
     for (band, net), reach in spans.items():
         centre, width = levels[band, net]
         split = band == "low" and net in dict(OTA_END_JUMPERS)
         sides = [[x for x in reach if x < axis], [x for x in reach if x > axis]] if split else [reach]
         for side in sides:
             rect(cell, METAL3, min(side) - 0.2, centre - width / 2, max(side) + 0.2, centre + width / 2)
+            tracks.append((band, net, db.DBox(min(side) - 0.2, centre - width / 2, max(side) + 0.2, centre + width / 2)))
 
     names, labelled = ports("ota"), set()
     for (band, net), reach in sorted(spans.items()):
         if net in names and net not in labelled:
             label(cell, METAL3, net, min(reach), levels[band, net][0])
             labelled.add(net)
+    return tracks
 
 
 def ota(layout):
@@ -1193,8 +1242,7 @@ def ota(layout):
     reach = max(y for _, _, y in upper_pins + pair_pins) + 0.145
     pins["high"] = place_half(cell, [(upper, 0, upper_pins), (pair, pair_x, pair_pins)], axis, True,
                               top + CHANNEL + reach)
-    ota_channel(cell, pins, levels, axis)
-    return cell
+    return cell, ota_channel(cell, pins, levels, axis)
 
 
 # ---------------------------------------------------------------------------
@@ -1215,9 +1263,10 @@ def main():
 
     boot, boot_heights, boot_extents = bootswitch(layout)
     amplifier, cmfb_heights, cmfb_extents, cmfb_axis = cmfb(layout)
+    ota_body, ota_tracks = ota(layout)
     core(layout, top, bus_end, (unlabelled(boot, "bootswitch_core"), boot_heights, boot_extents),
-         (unlabelled(amplifier, "cmfb_core"), cmfb_heights, cmfb_extents, cmfb_axis))
-    cells = [top, tgate(layout), boot, amplifier, ota(layout)]
+         (unlabelled(amplifier, "cmfb_core"), cmfb_heights, cmfb_extents, cmfb_axis), (ota_body, ota_tracks))
+    cells = [top, tgate(layout), boot, amplifier, ota_body]
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))

@@ -36,7 +36,13 @@ def test_every_port_is_labelled_in_the_top_cell(layout):
     assert set(ports) <= top_labels(layout)
 
 
-def test_ota_nets_reach_the_slot(layout):
+def test_ota_is_placed_once_with_its_nets_labelled(layout):
+    top = layout.cell("mdac_core")
+    placed = [instance for instance in top.each_inst() if instance.cell.name == "ota"]
+    assert len(placed) == 1
+    box = placed[0].dbbox()
+    assert box.left == pytest.approx(mdac_core.OTA_X)
+    assert box.center().y == pytest.approx(mdac_core.OTA_AXIS)
     assert {"xp", "xn", "cmc", "vbp", "vbpc", "vbnc"} <= top_labels(layout)
 
 
