@@ -12,7 +12,7 @@ CORES      := $(shell nproc)
 TRANSIENTS ?= 2
 JOBS       ?= $(shell expr $(CORES) / $(TRANSIENTS) \| 1)
 
-.PHONY: all setup build layout rules test unit signoff demo mode-change crossings clean
+.PHONY: all setup build layout picture rules test unit signoff demo mode-change crossings clean
 
 all: build
 
@@ -35,6 +35,9 @@ layout: build/gds/mdac_core.gds
 
 build/gds/mdac_core.gds: layout/mdac_core.py spice/tgate.spice spice/bootswitch.spice spice/cmfb.spice spice/ota.spice
 	$(PYTHON) layout/mdac_core.py
+
+picture: layout
+	$(PYTHON) layout/picture.py
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
