@@ -723,10 +723,11 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
 
 The MDAC core is drawn by ``layout/mdac_core.py`` (``make layout``). The
 top cell mdac_core holds the capacitor array, the switches of both pairs,
-the eight bootstrap switches and the CMFB, and leaves a free slot for the
-OTA. The OTA is drawn as a top cell of its own and is not yet placed in
-the slot. The leaf cells tgate, bootswitch and cmfb are also written as
-top cells of their own in ``build/gds/mdac_core.gds``. The figures come
+the eight bootstrap switches, the CMFB and the OTA, which is drawn as a
+cell of its own (5.15) and placed beside the summing-node switches (5.17).
+The leaf cells tgate, bootswitch and cmfb are also written as top cells of
+their own in ``build/gds/mdac_core.gds``. ``make picture`` draws the core
+into ``doc/mdac_core_layout.png``. The figures come
 from the kit's two KLayout DRC decks (``ihp-sg13g2.drc`` and
 ``sg13g2_maximal.drc``, on one thread) and from Magic through ``signoff
 extract``, not from a sign-off run of the core's own configuration.
@@ -804,12 +805,12 @@ extract``, not from a sign-off run of the core's own configuration.
    18.8 fF.
 
 5.9 Core floorplan
-   The core measures 327.0 um by 331.6 um. Its origin is the lower left
-   corner of the MIM of the array's first dummy. The capacitor array sits in the
-   middle. The bottom plates leave it at the top and the top-plate buses at
-   the bottom, so the bottom-plate switches are placed over the array and
-   the summing-node switches beside the buses, next to the OTA slot. The
-   output wiring is long as a result (5.13). The blocks are placed as
+   The core's origin is the lower left corner of the MIM of the array's
+   first dummy, and its size is given in 5.17. The capacitor array sits in
+   the middle. The bottom plates leave it at the top and the top-plate
+   buses at the bottom, so the bottom-plate switches are placed over the
+   array and the summing-node switches beside the buses, next to the OTA.
+   The output wiring is long as a result (5.13). The blocks are placed as
    follows, in um.
 
    =====================  =============  =============  ===================================
@@ -822,16 +823,11 @@ extract``, not from a sign-off run of the core's own configuration.
    Trim switches          21.8, -65.6    178.4, -52.6   trim_switches for p_a, p_b, n_b, n_a
    Trim band              -14.0, -75.6   212.9, -67.6   17 Metal3 lines
    Summing-node switches  214.9, -21.8   228.7, -8.1    summing_switches, turned 90 degrees
-   OTA slot               232.0, -50.0   312.0, 10.0    empty, stubs on its edges
-   CMFB                   231.9, -65.8   312.8, -54.0   cmfb
    =====================  =============  =============  ===================================
 
    The bootstrap couples are, from the bottom, C1 of pair A, C2 of pair A,
-   C2 of pair B and the input of pair A. The OTA's nets reach the slot as
-   labelled Metal4 stubs. xp and xn arrive on its left edge (y = -10.1 and
-   -15.1). outp, outn, cmc, vdd and vss rise from the CMFB to its bottom
-   edge, and vbp, vbpc and vbnc are stubs on the same edge at x = 290, 291
-   and 292.
+   C2 of pair B and the input of pair A. The OTA and the CMFB sit right of
+   the summing-node switches, as given in 5.17.
 
 5.10 Switch cells of the core
    The new cells are drawn as the leaf cells of 5.3 are. The tgates of the
@@ -857,7 +853,7 @@ extract``, not from a sign-off run of the core's own configuration.
    and Metal4 vertical. The array's bottom-plate columns run on up in Metal4
    through pair B into the tracks of their nets. Metal4 lanes at a 1.6 um
    pitch beside the array join the pair cells, the bootstrap couples, the
-   trim band, the CMFB and the summing-node switches. The lanes are listed
+   trim band, the OTA and the summing-node switches. The lanes are listed
    from the array outwards.
 
    =====  ==============  ================================================
@@ -884,11 +880,12 @@ extract``, not from a sign-off run of the core's own configuration.
    own Metal3 track.
    The four buses end within 1.5 um of each other, and tp_a and tp_b lie
    outside tn_a and tn_b, so that each pair and each side sees the same
-   extension. xp and xn leave the cell in Metal4 and run 3 um to the OTA
-   slot.
+   extension. xp and xn leave the cell in Metal4 and run straight to the
+   OTA's input tracks (5.17).
 
 5.13 Extracted wiring of the core
-   Magic gives the wiring capacitance below for the whole core, with
+   Magic gives the wiring capacitance below for the whole core before its
+   OTA was placed, with
    couplings counted on both nets and no junction capacitance. It is
    compared with the schematic's cparasitic and xcw estimates, which must go
    once the extracted core is simulated. That has not been done.
@@ -919,7 +916,8 @@ extract``, not from a sign-off run of the core's own configuration.
    under it. The loop and settle margins must be taken with these loads.
 
 5.14 Checks of the core
-   The assembled top cell gave zero violations in both decks, and
+   Before the OTA was placed, the assembled top cell gave zero violations
+   in both decks, and
    ``layout/rules.py`` found it clean (LU.b and the wide-line spacing).
    signoff's lvs matched 392 devices and 59 ports in netgen against a
    scratch schematic. That schematic is ``spice/mdac_core.spice`` with the
@@ -1117,3 +1115,102 @@ extract``, not from a sign-off run of the core's own configuration.
    Settle was not run in low-power mode, and neither bench was run at slow
    or fast with the extracted core. These runs came before the buffered
    power-on levels of 4.19.
+
+5.17 OTA in the core
+   The ota cell of 5.15 is placed once in the core, turned by 90 degrees
+   with its input pair facing the summing-node switches. At 203.32 um by
+   47.28 um it does not fit the 80 um by 60 um slot that the core first
+   left for it. Turned, it stands beside the summing-node switches within
+   the core's old width, and its axis lies at y = -12.6 um, midway between
+   the points where xp and xn leave those switches, so the summing nodes
+   run straight across to the input pair. The CMFB is turned the same way
+   and sits right of the OTA on the same axis. The core now measures
+   307.96 um by 371.23 um, from (-14.20, -115.46) to (293.76, 255.77). It
+   gained 39.6 um of height below the trim band and lost 19.0 um of width.
+   The two blocks are placed as follows, in um.
+
+   =====  ===============  ==============  =========================
+   Block  Lower left       Upper right     Cell
+   =====  ===============  ==============  =========================
+   OTA    232.00, -114.26  279.28, 89.06   ota, turned 90 degrees
+   CMFB   282.00, -53.02   293.76, 27.82   cmfb, turned 90 degrees
+   =====  ===============  ==============  =========================
+
+   Once turned, the OTA's Metal3 tracks run vertically. The cell holds no
+   Metal4, so the core reaches each track with a horizontal Metal4 line
+   across the cell and one Via3 on the net's own track. The lines are
+   listed in the table below. Every Metal3 track of the OTA is kept with
+   its net by the script's wiring check.
+
+   ===========  ===============  ==================================================
+   Net          y (um)           Route
+   ===========  ===============  ==================================================
+   xp, xn       -10.1, -15.1     summing-node switch tracks to the input tracks
+                                 (inn, inp), 28.1 and 29.2 um
+   outp, outn   -1.4, 0.6        Metal3 from the right lanes to x = 231, then Metal4
+                                 to the high-band output tracks
+   vdd, vss     -42.6, -43.6     the same from the right lanes to the vdd and vss
+                                 tracks
+   outp, outn   -21.96, -3.24    low-band output tracks to the CMFB, mirrored about
+                                 the axis
+   cmc          -12.6            OTA to CMFB, on the axis
+   vdd, vss     -6.6, -18.6      OTA to CMFB
+   vbp, vbpc,   -77.6            from the tracks down past the OTA's lower end,
+   vbnc                          labelled at y = -115.06
+   ===========  ===============  ==================================================
+
+   Both outputs enter above the summing-node switches, so their lanes end
+   level, about 52 um shorter than they were. The links to the CMFB stay
+   within its row, because its capacitor stacks carry Metal4 pads on the
+   same tracks. The ota cell is placed as it was checked, with its own
+   labels. Magic names the nets after the top cell's labels (xp and xn, not
+   the cell's inn and inp). Note that the OTA's supply reaches it on one
+   minimum-width Metal4 line and one Via3 a rail, from lanes of the same
+   width (5.11), so it is not sized for current.
+
+   The core with its OTA gave zero violations in both of the kit's decks
+   (``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc``), run by hand with KLayout
+   on one thread in flat mode on ``build/gds/mdac_core.gds`` with mdac_core
+   as the top cell. A 0.1 um Metal4 square planted in a copy was reported
+   (M4.a), so the deck reads the whole cell. ``layout/rules.py`` found
+   mdac_core, tgate, bootswitch, cmfb and ota clean. For LVS the same GDS
+   was extracted by ``signoff extract`` with a scratch configuration
+   against a scratch schematic, which is ``spice/mdac_core.spice``
+   flattened through ota, cmfb, bootswitch, mdac_pair and tgate, with every
+   cparasitic wire estimate (the xcw instances) dropped. Netgen matched it
+   uniquely, with 429 devices and 186 nets on each side in its own count,
+   and the 56 ports of the subcircuit. Neither check was run by signoff
+   itself.
+
+   Magic gives the wiring capacitance below from the same extraction
+   (capacitance only, no junctions, couplings counted on both nets). It is
+   compared with the ota cell alone (5.15), with the core before its OTA
+   was placed (5.13) and with the schematic's estimates. Those are xcwop
+   and xcwon (50 fF) with the OTA's xcw1 and xcw2 (130 fF) and xcw3 (23 fF)
+   on the outputs, and xcwxp and xcwxn (15 fF) on the summing nodes.
+
+   ==========  ===========  =================  ==============  ==============
+   Net         Core with    OTA cell alone     Core without    Estimate (fF)
+               OTA (fF)     (fF)               OTA (fF)
+   ==========  ===========  =================  ==============  ==============
+   outp        400.3        155.9              251.4           203
+   outn        392.8        155.7              252.8           203
+   xp          32.5         25.8 (inn)         5.4             15
+   xn          32.5         25.6 (inp)         5.5             15
+   ==========  ===========  =================  ==============  ==============
+
+   The outputs carry twice the schematic's estimate. Their largest parts
+   are the folding node inside the NMOS cascode (63.7 fF on outp, 58.7 fF
+   on outn), vss (62.4 and 62.6 fF), each other (33.8 fF) and pair B's
+   trim bus (23.3 and 28.3 fF). outp lies 7.0 fF and outn 15.7 fF below
+   the sum of the cell alone and the core without it. The two outputs
+   differ by 7.5 fF, against 0.2 fF in the cell alone and 1.4 fF the other
+   way in the core without it. Their couplings to the OTA's nets and to
+   each other agree within 0.4 fF, so the difference lies in the core's
+   wiring to vss, vdd and the nets of the pairs and bootstrap switches.
+
+   About 26 fF of each summing node lies inside the OTA, most of it to
+   tail, the input pair's source and well (19.6 fF on xp, 15.8 fF on xn).
+   The core's wiring adds about 7 fF, and xp and xn couple to each other
+   by 5.0 fF. The loop and settle benches have not been run with this
+   extraction.

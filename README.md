@@ -37,7 +37,7 @@ its worst figure over the four corners and both modes. Every figure is from
 the schematic netlists, from a clean-clone `.ci/run` of this version,
 except startup and mode_ratio, which are from `signoff sim` runs at every
 corner (`doc/design_notes.rst` 4.20). The
-core is drawn except its OTA, but no row is judged on the extracted core
+core is drawn with its OTA, but no row is judged on the extracted core
 yet. Every row that is not met,
 or not built yet, stands in `signoff/pending`.
 
@@ -105,8 +105,9 @@ to `build/signoff/demo/spec/conv/`.
 
 `.ci/run` runs the second command after installing `make` and `patch`.
 `make layout` draws the MDAC core into `build/gds/mdac_core.gds`, with
-the OTA as a cell of its own that is not yet placed in the core, and `make rules` checks it against LU.b and the
+the OTA placed in it as a cell of its own, and `make rules` checks it against LU.b and the
 wide-metal spacing rules with `layout/rules.py`; `make test` runs both.
+`make picture` draws the core into `doc/mdac_core_layout.png`.
 `make crossings` runs the block benches at four crossings of the ranges,
 recorded in `doc/design_review.rst`.
 `make mode-change` runs the whole macro at typical while FAST and CLK change
@@ -174,5 +175,5 @@ The folders are listed in the table below.
 | hawca/    | Python measurements, trim procedure and command benches |
 | signoff/  | configuration, locked limits and the pending list |
 | tests/    | unit tests, their cases and the planted fault |
-| layout/   | layout script of the MDAC core and the project's own rule check |
-| doc/      | design review and design notes |
+| layout/   | layout script of the MDAC core, its picture and the project's own rule check |
+| doc/      | design review, design notes and the core's layout picture |
