@@ -695,6 +695,11 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    cascode. The sources' Vdsat is set by the vbp diode's density, and
    their current by the margin of R9 above half the tail. The low edge
    at slow has the same squeeze on the NMOS side (0.151 V and 0.137 V).
+   At typ the +0.25 V edge is set by the PMOS side as well: a scratch
+   ``ota_op`` with the booster pair and mirror at 1 um length raised the
+   mid-swing gain from 55.9 to 56.6 dB and the -0.25 V edge from 54.8 to
+   56.0 dB, and left the +0.25 V edge at 52.9 dB (fast mode, before the
+   drawn wiring), so it was not taken.
 
 4.23 vbp kicked by the tail (finding 21)
    ``settle`` now saves vbp and prints its largest movement within 40 ns

@@ -150,8 +150,8 @@ of the sequencer.
 | sine        | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as transients side by side |
 | overrange   | command | inputs of -0.6 V and +0.6 V at code 0 of the trim |
 | trim        | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours, run only as ten fixed-seed mismatch samples, as conv prints the same figures at every corner |
-| loop        | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2 |
-| settle      | deck    | gain-2, mid-rail and unity-hold steps of the core with real phases, error 40 ns after the switches close, and the full-scale reversal between frames |
+| loop        | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2, and the margin of the OTA's cascode boosters cut at their inputs |
+| settle      | deck    | gain-2, mid-rail and unity-hold steps of the core with real phases, error 40 ns after the switches close, the full-scale reversal between frames, and vbp's movement in each 40 ns window |
 | startup     | deck    | bias and OTA from a supply ramp and from a forced zero-current state, against a kicked copy of the same bias with its start-up disabled |
 | bias_op     | deck    | bias currents and levels with the OTA as load, in fast mode, low power and fast mode again; the tail ratio between the modes and the switch times |
 | power       | command | three whole frames a mode after a dropped one, in both modes, and the synthesised sequencer alone |
