@@ -34,35 +34,38 @@ clocks.
 
 The table below gives each row with its figure at typical in fast mode and
 its worst figure over the four corners and both modes. Every figure is from
-the schematic netlists, from a clean-clone `.ci/run` of this version,
-except startup and mode_ratio, which are from `signoff sim` runs at every
-corner (`doc/design_notes.rst` 4.20). The
-core is drawn with its OTA, but no row is judged on the extracted core
-yet. Every row that is not met,
-or not built yet, stands in `signoff/pending`.
+the schematic netlists, from a clean-clone `.ci/run` of commit 8a680d1
+(the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring). The
+commits after it place the OTA in the drawn core, add the cm_error row
+(from `signoff sim` of `cmfb_tran` at every corner) and change documents.
+The core is drawn with its OTA, but no row is judged on the extracted core
+yet. Every row that is not met, or not built yet, stands in
+`signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
 |-----|-------|--------------------|-------|-------|-------|
-| conv, 16 DC inputs after trim | at most 1 code | 0 | 2 | slow_cold, fast | open |
+| conv, 16 DC inputs after trim | at most 1 code | 1 | 1 | typ, slow_cold, and low power everywhere | met |
 | sine_typ, near-Nyquist sine | at most 1 code | 1 | 1 | typ | met |
-| pm, differential loop | at least 55 deg | 75.5 | 74.0 | fast, fast | met |
-| cm_pm, CM loop | at least 45 deg | 81.2 | 79.4 | fast, low power | met |
-| settle, error 40 ns after a step | at most 2 mV | 0.060 | 8.62 | slow_cold | open |
-| startup | at most 10 us | 0.91 | 1.80 | slow_cold, low power | met |
-| mode_ratio (project), OTA tail fast over low power | 7 to 9 | 7.35 | 7.18 | slow | met |
-| power_fast | at most 1.2 mW | 0.724 | | typ | met |
-| power_lp | at most 0.2 mW | 0.127 (low power) | | typ | met |
-| gain_err_untrimmed, reported | | 0.241 % | 1.69 % | slow_cold, fast | reported |
-| gain_err_trimmed, reported | | 0.043 % | 1.01 % | slow_cold, fast | reported |
-| conv_sum (project) | at most 1 | 1 | 3 | slow_cold, fast | open |
+| pm, differential loop | at least 55 deg | 80.8 | 78.9 | slow_cold, low power | met |
+| cm_pm, CM loop | at least 45 deg | 88.8 | 82.0 | slow_cold, low power | met |
+| settle, error 40 ns after a step | at most 2 mV | 0.053 | 0.435 | slow_cold | met |
+| startup | at most 10 us | 1.01 | 4.67 | slow_cold, low power | met |
+| mode_ratio (project), OTA tail fast over low power | 7 to 9 | 7.35 | 7.19 | slow | met |
+| power_fast | at most 1.2 mW | 0.924 | | typ | met |
+| power_lp | at most 0.2 mW | 0.154 (low power) | | typ | met |
+| gain_err_untrimmed, reported | | 0.383 % | 0.504 % | slow, fast | reported |
+| gain_err_trimmed, reported | | 0.057 % | 0.137 % | slow_cold, fast | reported |
+| conv_sum (project) | at most 1 | 1 | 1 | every corner | met |
 | sine_sum (project) | at most 1 | 1 | 1 | typ | met |
 | overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
-| reversal (project), hold after a full-scale residue of opposite sign | at most 1 mV | 0.21 | 66.6 | slow_cold, fast | open |
+| reversal (project), hold after a full-scale residue of opposite sign | at most 1 mV | 0.139 | 0.524 | slow, low power | met |
+| booster_pm (project), OTA cascode boosters | at least 45 deg | 81.2 | 77.5 | fast, fast | met |
+| cm_error (project), output common mode under the CMFB | within 5 mV | 1.96 | 2.55 | slow, fast | met |
 | device_voltage (project), bootstrap pairs | at most 1.6 V | 1.26 | 1.375 | fast | met |
-| ota_swing_gain (project), worse edge of the swing | at least 54 dB | 49.8 | 18.5 | slow_cold, fast | open |
+| ota_swing_gain (project), worse edge of the swing | at least 54 dB | 52.8 | 43.1 | slow, fast | open |
 | comp_threshold, comp_threshold_lo (project) | within 40 mV | 130 | beyond 150 | slow_cold | open |
 | comp_offset (project), 10 mismatch samples | within 40 mV | 14.0 worst sample | | typ | met |
-| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.197 %, 0.049 % worst of 10 | | typ | met |
+| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.198 %, 0.084 % worst of 10 | | typ | met |
 | dnl, missing_codes, dnl_mismatch, sndr, agree | model | not built | | | open |
 | logic, reset, route, slack | sequencer | not built | | | open |
 
