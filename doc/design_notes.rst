@@ -605,8 +605,14 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    the former packing, because the block decks and the ten trim samples
    still run four at a time. The whole sign-off needs about
    24,000 CPU seconds, so 8 cores of this machine cannot finish it in
-   under 50 minutes however it is packed. The new packing has not yet
-   been timed on a clean clone.
+   under 50 minutes however it is packed.
+
+   A clean-clone ``.ci/run`` of commit 8a680d1, with the OTA of 4.22 and
+   this packing, took 4521 s, of which the sign-off of the macro took
+   4387 s, with up to two further simulations and a DRC run beside it in
+   its first 25 minutes. The eight conv runs took 873 to 958 s each, sine
+   840 s, power 463 s and settle 379 to 382 s, so every run kept within its
+   20-minute cap, but CI stays over its 45 minutes.
 
 4.22 NMOS cascodes cut off in slewing, and the folding-node level (R9, R10)
    In every large step at slow_cold the booster of the slewing side pulled
