@@ -34,10 +34,10 @@ clocks.
 
 The table below gives each row with its figure at typical in fast mode and
 its worst figure over the four corners and both modes. Every figure is from
-the schematic netlists, from a clean-clone `.ci/run` of commit 8a680d1
-(the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring). The
-commits after it place the OTA in the drawn core, add the cm_error row
-(from `signoff sim` of `cmfb_tran` at every corner) and change documents.
+the schematic netlists, from a clean-clone `.ci/run` of commit 4c2e2ee
+(the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring, placed
+in the drawn core). Its figures equal those of the earlier clean-clone run
+of commit 8a680d1, which had neither the placement nor the cm_error row.
 The core is drawn with its OTA, but no row is judged on the extracted core
 yet. Every row that is not met, or not built yet, stands in
 `signoff/pending`.
