@@ -35,7 +35,7 @@ xmgo  vng  fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * ---------------------------------------------------------------------------
 * vbp diode at the density of the OTA sources, about 5 uA in fast mode
 xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* vbp moved by 12 to 15 mV within 40 ns of a large step, kicked through the
+* vbp moved by 12 to 18 mV within 40 ns of a large step, kicked through the
 * tail's Cgd, so it is held to vdd by 2.4 pF
 xcd0  vbp  vdd  cap_cmim w=40u l=40u
 
@@ -43,7 +43,7 @@ xcd0  vbp  vdd  cap_cmim w=40u l=40u
 * sources at 1.2 times half the tail. The self-cascode xmn1 runs in weak
 * inversion on a ninth of the current, so the replica's drain, vbnc, sits a
 * weak-inversion Vgs below vbn and follows the sinks' Vdsat. The OTA holds
-* its folding nodes at vbnc.
+* its folding nodes 30 to 55 mV above the sinks' Vdsat, through its boosters.
 xmp1  vbn  vbp  vdd  vdd  sg13_lv_pmos w=2u    l=0.5u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmp2  vbnc vbp  vdd  vdd  sg13_lv_pmos w=16u   l=0.5u ng=4 as=4.24p  ad=3.04p  ps=26.12u pd=17.52u
 xmn1  vbn  vbn  vbnc vss  sg13_lv_nmos w=40u   l=0.5u ng=8 as=9.1p   ad=7.6p   ps=53.64u pd=43.04u

@@ -7,11 +7,11 @@
 * ---------------------------------------------------------------------------
 * The folding node and the reference are both lifted by PMOS followers into
 * the range of an NMOS pair, which drives the cascode gate. The folding node
-* then sits at the reference, apart from the booster's own current.
+* then follows the reference, apart from the booster's own current.
 .subckt ota_booster fold ref gate vbp vdd vss
 
 * followers, the reference one at three times the current density to place
-* the folding node about 40 mV above the sinks' Vdsat at typ and slow_cold
+* the folding node 30 to 55 mV above the sinks' Vdsat at typ and slow_cold
 xf1   lift  fold  vss   vdd  sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 xf2   lref  ref   vss   vdd  sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xf3   lift  vbp   vdd   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
@@ -42,7 +42,8 @@ xm1   foldn inp  tail  tail sg13_lv_pmos w=64u  l=0.13u ng=16 as=13.36p ad=12.16
 xm2   foldp inn  tail  tail sg13_lv_pmos w=64u  l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * Each source carries about 1.2 times half the tail, so each sink carries more
-* than the whole tail and neither cascode turns off while the pair slews.
+* than the whole tail and a cascode keeps about 24 uA at typ while the pair
+* steers the whole tail into its folding node.
 xm9   srcn  vbp  vdd   vdd  sg13_lv_pmos w=128u l=0.5u  ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
 xm10  srcp  vbp  vdd   vdd  sg13_lv_pmos w=128u l=0.5u  ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
 
