@@ -550,3 +550,10 @@ and its state in this version. The figures are schematic, from
      - conv and the edge gain are held at every corner in both modes,
        settle in fast mode and the reversal in both.
      - ``conv``, ``ota_op`` and ``settle`` rows.
+   * - 29
+     - settle steps a pair on an input that it sampled itself. The
+       conversion's gain-2 step, on the residue sampled from the other
+       pair, fails on the drawn core at slow_cold.
+     - serious
+     - Not in this version.
+     - ``settle_drawn_core``, listed.

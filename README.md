@@ -38,9 +38,10 @@ the schematic netlists, from a clean-clone `.ci/run` of commit 4c2e2ee
 (the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring, placed
 in the drawn core). Its figures equal those of the earlier clean-clone run
 of commit 8a680d1, which had neither the placement nor the cm_error row.
-The core is drawn with its OTA, but no row is judged on the extracted core
-yet. Every row that is not met, or not built yet, stands in
-`signoff/pending`.
+The settle figures are for settle's own steps, in which pair A amplifies
+an input that it sampled itself. The core is drawn with its OTA, but no row
+is judged on the extracted core yet. Every row that is not met, or not
+built yet, stands in `signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
 |-----|-------|--------------------|-------|-------|-------|
@@ -48,7 +49,7 @@ yet. Every row that is not met, or not built yet, stands in
 | sine_typ, near-Nyquist sine | at most 1 code | 1 | 1 | typ | met |
 | pm, differential loop | at least 55 deg | 80.8 | 78.9 | slow_cold, low power | met |
 | cm_pm, CM loop | at least 45 deg | 88.8 | 82.0 | slow_cold, low power | met |
-| settle, error 40 ns after a step | at most 2 mV | 0.053 | 0.435 | slow_cold | met |
+| settle, error 40 ns after a step | at most 2 mV | 0.053 | 0.435 | slow_cold | fails on the drawn core at slow_cold in fast mode, for the step of a pair that amplifies the residue it sampled from the other pair |
 | startup | at most 10 us | 1.01 | 4.67 | slow_cold, low power | met |
 | mode_ratio (project), OTA tail fast over low power | 7 to 9 | 7.35 | 7.19 | slow | met |
 | power_fast | at most 1.2 mW | 0.924 | | typ | met |
@@ -83,6 +84,16 @@ the Python packages, builds, runs the unit tests and signs off.
 make setup demo
 make setup test
 ```
+
+The benches drive the reference and input pins as in the table below, and
+every figure of section 1 was measured at these levels.
+
+| Pin        | Level  | Source resistance |
+|------------|--------|-------------------|
+| VREFP      | 0.85 V | 50 Ohm |
+| VREFN      | 0.35 V | 50 Ohm |
+| VCM        | 0.60 V | 50 Ohm |
+| VINP, VINN | 0.60 V plus and minus half the differential input | 1 kOhm each |
 
 The demonstration runs the conv bench through `signoff sim`, which supplies
 the kit's models and the netlists, and takes several minutes. While it
