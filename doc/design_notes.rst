@@ -729,6 +729,40 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    threshold raised above every state's printed no margin and named all
    four states.
 
+4.25 Conversion runs near their cap
+   A clean-clone ``.ci/run`` of commit 8bfba96 beside the project ended
+   ``SIGNOFF FAIL``: seven of the eight conv runs and the sine run had not
+   finished after 20 minutes. An earlier clean clone of the same commit
+   passed, with conv runs of 1000 to 1085 s and sine 1131 s, so the runs
+   sat within a tenth of their cap. Each run spent its trim search on one
+   core deck at a time (388 s of the failed typ run), leaving the second
+   core of its share idle, and then ran two whole-macro transients of nine
+   frames.
+
+   The trim search now splits the codes of each step over the run's
+   transients, one core deck each, and each deck settles the core for its
+   own microsecond. conv at typ in fast mode (``signoff sim``, schematic)
+   took 1039 s alone: 273 s for the search and 761 and 764 s for the
+   transients. At typ in both modes beside a second copy, so that eight
+   simulations shared the 8 cores as in the sign-off, the runs took up to
+   1091 s (search 280 s, transients 792 to 849 s). The trim gains matched
+   those of the single core deck within 0.00002 in both modes.
+
+   xtrtol 14 in the whole-macro decks was tried again. At typ it gave the
+   same codes at all 16 inputs in both modes, with transients of 596 to
+   666 s against 792 to 849 s beside the same copy. In the clean-clone run
+   that followed, conv at slow in fast mode stopped with "Timestep too
+   small" 3.53 us into a transient ("cause unrecorded"), as in 4.6, and its
+   rerun could not finish within the cap. The decks keep 7.
+
+   A 2.6 us cut of the conv deck at typ in fast mode, run on one thread,
+   spent 176 s of 195 s loading the matrix, about 80 % of it in the PSP
+   model, over 30,861 iterations at 7,519 time points, of which 1,817 were
+   rejected. The macro holds 843 MOS: decode 320, the MDAC core 337,
+   phasegen 84, the comparators 62 and the bias 20. Run time therefore
+   follows the MOS count and the iterations, and a conv run stays over 10
+   minutes alone until both fall.
+
 5. Layout of the MDAC Core
 ==========================
 

@@ -33,23 +33,31 @@ def conv_inputs():
 # trim
 # ---------------------------------------------------------------------------
 def gain_runner(setting, tag):
-    """measure(codes) for trim.search: one core transient, two cases a code.
+    """measure(codes) for trim.search: core transients side by side, two cases a code.
 
-    One transient serves all the codes of a step, because its first
-    microsecond only settles the core and would be paid again by each."""
-    runs = []
+    The codes of a step are split over setting["transients"] transients.
+    Each transient pays the core's first microsecond of settling again, but
+    a lone transient would leave the cores that the conversions use idle
+    through the search."""
+    steps = []
 
-    def measure(codes):
-        runs.append(codes)
+    def one(codes, folder):
         cases = [(code, vd) for code in codes for vd in TRIM_INPUTS]
-        folder = Path(setting["folder"]) / f"{tag}{len(runs)}"
         folder.mkdir(parents=True, exist_ok=True)
         record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
+        return {code: pair_gains(core.residues(record, 2 * index, setting["fast"]),
+                                 core.residues(record, 2 * index + 1, setting["fast"]))
+                for index, code in enumerate(codes)}
+
+    def measure(codes):
+        steps.append(codes)
+        parts = split(codes, setting["transients"])
+        jobs = [lambda part=part, index=index: one(part, Path(setting["folder"]) / f"{tag}{len(steps)}_{index + 1}")
+                for index, part in enumerate(parts)]
         gains = {}
-        for index, code in enumerate(codes):
-            low = core.residues(record, 2 * index, setting["fast"])
-            high = core.residues(record, 2 * index + 1, setting["fast"])
-            gains[code] = pair_gains(low, high)
+        for part_gains in in_parallel(setting, jobs):
+            gains.update(part_gains)
+        for code in codes:
             print(f"trim code {code}: gain_a {gains[code][0]:.5f} gain_b {gains[code][1]:.5f}", file=sys.stderr)
         return gains
 

@@ -36,12 +36,12 @@ SOLVER_OPTIONS = [
     ".option rshunt=1e10 reltol=1e-3 method=gear klu",
 ]
 
-# The XSPICE bridges force trtol down to 1 unless xtrtol is set. A truncation
-# tolerance of 14 (default 7) cut the CPU time of both decks by a quarter
-# with the first OTA, but with the booster-pair OTA that was tried and not
-# kept, whose boosters are loops of their own, whole-macro decks stopped with "Timestep too small" at typ, slow and
-# fast; the same decks ran through at 7 (doc/design_notes.rst 4.6). The
-# core deck keeps 14, with which it ran at slow_cold in both modes.
+# The XSPICE bridges force trtol down to 1 unless xtrtol is set. A
+# truncation tolerance of 14 (default 7) cut the CPU time by a quarter, but
+# whole-macro decks stopped with "Timestep too small" at random points, with
+# the booster-pair OTA of doc/design_notes.rst 4.5 (4.6) and again with the
+# OTA of 4.22 at slow in fast mode (4.25). The core deck keeps 14, with
+# which it runs at every corner in both modes.
 MACRO_TRTOL = ".option xtrtol=7"
 CORE_TRTOL = ".option trtol=14"
 
