@@ -174,11 +174,16 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    and vpc, near their levels at typ, and the state converges.
 
 4.3 First trim case not settled
-   ``trim`` at slow_cold in fast mode printed gain_b 2.95 at code 0. The
-   first case followed only three fast cycles after the operating point,
-   and the output still moved by tens of millivolts. The core deck now
-   settles for at least 1 us before the first case (10 fast cycles, 3
-   low-power cycles), and the gains at code 0 are 1.997 and 1.995.
+   ``trim`` at slow_cold in fast mode once printed gain_b 2.95 at code 0,
+   with three fast cycles before the first case. Cycles in which pair A
+   tracks and pair B holds do not settle the core however long they run:
+   the first clock edge after the operating point sets pair B's hold and
+   lifts the summing nodes about 0.26 V above VCMI, and only the top-plate
+   resets of a case bring them back. The core deck therefore settles
+   through unmeasured cases of its own roles, at least 1 us of them, which
+   repeat the deck's last cases, so that the first measured case follows a
+   case like any other. ``trim_place`` holds the gains of code 0 as the
+   first case of a deck and as the next within 0.02 %.
 
 4.4 Common mode held at the rails by a slow CMFB
    With the booster-pair OTA of 4.5, its sinks twice as wide, and 20 fF
@@ -456,13 +461,16 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    KLU.
 
 4.17 Pair B's trim gain follows the case before it at slow_cold
-   The trim deck at slow_cold in fast mode gives pair B a gain that is not
-   monotonic in the code. The first case of the second core deck reads
-   1.985 to 1.988 and the two after it 1.945 to 1.955, whichever codes they
-   carry, while pair A's gain rises by 0.004 a code throughout. The same
+   With the OTA before 4.22, the trim deck at slow_cold in fast mode gave
+   pair B a gain that was not monotonic in the code. The first case of the
+   second core deck read 1.985 to 1.988 and the two after it 1.945 to
+   1.955, whichever codes they carried, while pair A's gain rose by 0.004 a
+   code throughout. The same
    held with 0.3 us, 1 us and 3 us of settling before the first case
-   (trim bench, scratch runs with SETTLE_TIME changed), so the core's start
-   is not the cause. Each case after the first follows a gain-2 residue
+   (trim bench, scratch runs with SETTLE_TIME changed). Those cycles left
+   the summing nodes off their level for the first case (4.3, found with
+   the OTA of 4.22); how much of this difference came from that was not
+   tested with the earlier OTA. Each case after the first follows a gain-2 residue
    held by pair B, and at slow_cold the full-scale reversal has not
    settled at 40 ns (67 mV, row reversal). The likely cause is that
    settling, which leaves pair B's gain about 1.5 % apart with the history

@@ -557,3 +557,10 @@ and its state in this version. The figures are schematic, from
      - serious
      - Not in this version.
      - ``settle_drawn_core``, listed.
+   * - 30
+     - The trim deck's first case followed cycles that left the summing
+       nodes high, so its gains read high and the search could miss the
+       nearest code.
+     - moderate
+     - Unmeasured cases settle the deck (4.3).
+     - ``trim_place``, every corner and mode.

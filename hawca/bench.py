@@ -16,6 +16,7 @@ CONV_CODES = [1, 18, 35, 52, 68, 85, 102, 119, 136, 153, 170, 186, 203, 220, 237
 OVERRANGE = [-0.6, 0.6]
 POWER_INPUT = 0.2
 TRIM_INPUTS = [-0.03, 0.03]    # decisions D1 and D2 are zero at both
+PLACE_CODE = 0
 SINE_AMPLITUDE = 0.45
 SINE_BIN = 7 / 16
 WARMUP_FRAMES = 1
@@ -32,27 +33,29 @@ def conv_inputs():
 # ---------------------------------------------------------------------------
 # trim
 # ---------------------------------------------------------------------------
+def deck_gains(setting, codes, folder):
+    """Gains (gain_a, gain_b) of each code in codes, in their order, from one core transient."""
+    cases = [(code, vd) for code in codes for vd in TRIM_INPUTS]
+    folder.mkdir(parents=True, exist_ok=True)
+    record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
+    return [pair_gains(core.residues(record, 2 * index, setting["fast"]),
+                       core.residues(record, 2 * index + 1, setting["fast"]))
+            for index in range(len(codes))]
+
+
 def gain_runner(setting, tag):
     """measure(codes) for trim.search: core transients side by side, two cases a code.
 
     The codes of a step are split over setting["transients"] transients.
-    Each transient pays the core's first microsecond of settling again, but
-    a lone transient would leave the cores that the conversions use idle
-    through the search."""
+    Each transient pays the core's settling again, but a lone transient
+    would leave the cores that the conversions use idle through the search."""
     steps = []
-
-    def one(codes, folder):
-        cases = [(code, vd) for code in codes for vd in TRIM_INPUTS]
-        folder.mkdir(parents=True, exist_ok=True)
-        record = core.run(folder, setting["vdd"], setting["fast"], cases, setting["header"], setting["netlist"])
-        return {code: pair_gains(core.residues(record, 2 * index, setting["fast"]),
-                                 core.residues(record, 2 * index + 1, setting["fast"]))
-                for index, code in enumerate(codes)}
 
     def measure(codes):
         steps.append(codes)
         parts = split(codes, setting["transients"])
-        jobs = [lambda part=part, index=index: one(part, Path(setting["folder"]) / f"{tag}{len(steps)}_{index + 1}")
+        jobs = [lambda part=part, index=index:
+                dict(zip(part, deck_gains(setting, part, Path(setting["folder"]) / f"{tag}{len(steps)}_{index + 1}")))
                 for index, part in enumerate(parts)]
         gains = {}
         for part_gains in in_parallel(setting, jobs):
@@ -71,6 +74,18 @@ def run_trim(setting):
     print(f"err_after_pct = {trim.worst_error_pct(after):.4f}")
     print(f"pair_diff_pct = {trim.pair_difference_pct(after):.4f}")
     return code
+
+
+def run_place(setting):
+    """Gains of one code as the first case of a core deck and as the case after it.
+
+    The trim search reads a code from whichever place it has in its deck,
+    so the two places must give the same gains."""
+    first, later = deck_gains(setting, [PLACE_CODE, PLACE_CODE], Path(setting["folder"]) / "place")
+    for name, gains in (("first", first), ("later", later)):
+        print(f"{name}_gain_a = {gains[0]:.5f}")
+        print(f"{name}_gain_b = {gains[1]:.5f}")
+    print(f"shift_pct = {max(abs(one - two) for one, two in zip(first, later)) / 2 * 100:.4f}")
 
 
 # ---------------------------------------------------------------------------
@@ -228,12 +243,13 @@ def run_mode_change(setting):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hawca.bench")
-    parser.add_argument("bench", choices=["conv", "overrange", "sine", "trim", "power", "mode"])
+    parser.add_argument("bench", choices=["conv", "overrange", "sine", "trim", "place", "power", "mode"])
     parser.add_argument("--transients", type=int, default=1, help="transients run side by side, at most one a core")
     args = parser.parse_args(argv)
     setting = macro.environment()
     setting["transients"] = max(1, min(args.transients, len(os.sched_getaffinity(0))))
-    benches = {"conv": run_conv, "overrange": run_overrange, "sine": run_sine, "trim": run_trim, "power": run_power,
+    benches = {"conv": run_conv, "overrange": run_overrange, "sine": run_sine, "trim": run_trim, "place": run_place,
+               "power": run_power,
                "mode": run_mode_change}
     benches[args.bench](setting)
 

@@ -7,16 +7,18 @@ from pathlib import Path
 from . import macro
 from .measure import read_record, sample
 
-# Settling before the first case, whole cycles of at least 1 us. With three
-# fast cycles the output still moved by tens of millivolts at slow_cold, and
-# the first case gave pair B a gain of 2.95.
-SETTLE_TIME = 1e-6
 CASE_ROLES = [          # (amp_a, track, unity) of each cycle of one case
     (0, 1, 0),          # c0, A tracks
     (1, 0, 1),          # c1, A holds the sample, B samples r0
     (0, 0, 0),          # c2, B in gain 2, A samples r1
     (1, 0, 0),          # c3, A in gain 2
 ]
+
+# The core settles through whole cases that are not measured, at least 1 us
+# of them (three fast cases, one low-power case), for the reason given in
+# doc/design_notes.rst 4.3. At slow_cold in fast mode one case left pair B's
+# gain 0.0007 high in the first measured case, two 0.0002 and three 0.00005.
+SETTLE_TIME = 1e-6
 RECORDED = ["res"]
 
 # The step limit is a twentieth of the clock. At a tenth, runs at slow_cold
@@ -26,32 +28,41 @@ RECORDED = ["res"]
 CORE_STEPS = 20
 
 
-def settle_cycles(fast):
-    return max(3, math.ceil(SETTLE_TIME / macro.period(fast)))
+def settle_cases(fast):
+    return math.ceil(SETTLE_TIME / (len(CASE_ROLES) * macro.period(fast)))
 
 
 def case_start(index, fast):
-    """First cycle of case index; cycle k starts at CLK rising edge k."""
-    return settle_cycles(fast) + len(CASE_ROLES) * index
+    """First cycle of measured case index; cycle k starts at CLK rising edge k."""
+    return len(CASE_ROLES) * (settle_cases(fast) + index)
+
+
+def with_settling(cases, fast):
+    """The deck's cases, led by its last settle_cases(fast) cases as if the deck ran in a loop.
+
+    The first measured case then follows a case like the one before any
+    other, at the same input."""
+    count = settle_cases(fast)
+    return [cases[(index - count) % len(cases)] for index in range(count)] + list(cases)
 
 
 def deck(folder, vdd, fast, cases, header, netlist):
     """The conversion path of the macro with bench roles in place of the sequencer.
 
-    Each case is (trim code, Vd) and runs c0 to c3 of a frame. Roles change
-    1 ns after CLK falls, as the sequencer's do, and every decision is D = 0
-    (inputs of a few tens of millivolts keep every residue inside the
-    thresholds). The comparators decide on the residues as a load only."""
+    Each case is (trim code, Vd) and runs c0 to c3 of a frame, after the
+    settling cases of with_settling. Roles change 1 ns after CLK falls, as
+    the sequencer's do, and every decision is D = 0 (inputs of a few tens
+    of millivolts keep every residue inside the thresholds). The
+    comparators decide on the residues as a load only."""
     cycle = macro.period(fast)
     last = case_start(len(cases), fast)
     stop = (last + 0.1) * cycle
+    first, cases = cases[0], with_settling(cases, fast)
 
     def at_fall(index):
         return (index - 0.5) * cycle + 1e-9
 
-    roles = [(0, 1, 0)] * settle_cycles(fast)
-    for _ in cases:
-        roles += CASE_ROLES
+    roles = CASE_ROLES * len(cases)
     amp, track, unity = ([(0.0, vdd * roles[0][which])] for which in range(3))
     for index in range(1, len(roles)):
         if roles[index] != roles[index - 1]:
@@ -59,13 +70,16 @@ def deck(folder, vdd, fast, cases, header, netlist):
                 points += [(at_fall(index), vdd * roles[index - 1][which]),
                            (at_fall(index) + 1e-10, vdd * roles[index][which])]
 
-    inputs, trims = [(0.0, cases[0][1])], [[(0.0, vdd * ((cases[0][0] >> bit) & 1))] for bit in range(4)]
-    for index in range(1, len(cases)):
-        change = (case_start(index, fast) + 0.25) * cycle
-        inputs += [(change, cases[index - 1][1]), (change + 1e-9, cases[index][1])]
+    # The operating point takes the first measured case's code and input, and
+    # each case its own a quarter cycle in, while A tracks. At a settling
+    # case's +30 mV the operating point failed for two of the ten mismatch
+    # samples at typ ("Timestep too small" on vrefp).
+    inputs, trims = [(0.0, first[1])], [[(0.0, vdd * ((first[0] >> bit) & 1))] for bit in range(4)]
+    for index, (before, case) in enumerate(zip([first] + cases, cases)):
+        change = (len(CASE_ROLES) * index + 0.25) * cycle
+        inputs += [(change, before[1]), (change + 1e-9, case[1])]
         for bit in range(4):
-            trims[bit] += [(change, vdd * ((cases[index - 1][0] >> bit) & 1)),
-                           (change + 1e-9, vdd * ((cases[index][0] >> bit) & 1))]
+            trims[bit] += [(change, vdd * ((before[0] >> bit) & 1)), (change + 1e-9, vdd * ((case[0] >> bit) & 1))]
 
     pwl = macro._pwl
     lines = [

@@ -23,7 +23,7 @@ def staircase(levels):
 
 def levels_for(cases):
     """Residue of every cycle: case k holds r0, r1, r2 = 10k+1, 10k+2, 10k+3 mV in its c1 to c3."""
-    levels = [0.0] * core.settle_cycles(fast=1)
+    levels = [0.0] * len(core.CASE_ROLES) * core.settle_cases(fast=1)
     for index in range(cases):
         levels += [-1.0] + [(10 * index + offset) * 1e-3 for offset in (1, 2, 3)]
     return levels
@@ -37,9 +37,21 @@ def test_residues_of_each_case():
 
 
 def test_case_start_follows_roles():
-    assert core.case_start(0, fast=1) == core.settle_cycles(fast=1) == 10
-    assert core.case_start(0, fast=0) == core.settle_cycles(fast=0) == 3
+    assert core.case_start(0, fast=1) == 12      # three settling cases of 0.4 us
+    assert core.case_start(0, fast=0) == 4       # one settling case of 4 us
     assert core.case_start(2, fast=1) - core.case_start(1, fast=1) == len(core.CASE_ROLES)
+
+
+def test_settling_cases_run_the_deck_as_a_loop():
+    low, high = (0, -0.03), (0, 0.03)
+    assert core.with_settling([low, high], fast=1) == [high, low, high, low, high]
+    assert core.with_settling([low, high, (1, -0.03), (1, 0.03)], fast=0) == [(1, 0.03), low, high, (1, -0.03), (1, 0.03)]
+
+
+def test_deck_holds_settling_and_measured_cases():
+    text = core.deck(None, 1.2, 1, [(0, -0.03), (0, 0.03)], "header.spice", "cells.spice")
+    stop = float(text.split(".tran ")[1].split()[1])
+    assert stop == pytest.approx((core.case_start(2, fast=1) + 0.1) * CYCLE)
 
 
 def test_truncated_record_fails():

@@ -34,14 +34,19 @@ clocks.
 
 The table below gives each row with its figure at typical in fast mode and
 its worst figure over the four corners and both modes. Every figure is from
-the schematic netlists, from a clean-clone `.ci/run` of commit 4c2e2ee
-(the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring, placed
-in the drawn core). Its figures equal those of the earlier clean-clone run
+the schematic netlists. All but the gain error, trim_place, gain_mismatch
+and pair_match figures are from a clean-clone `.ci/run` of commit 4c2e2ee
+(the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring,
+placed in the drawn core), and equal those of the earlier clean-clone run
 of commit 8a680d1, which had neither the placement nor the cm_error row.
-The settle figures are for settle's own steps, in which pair A amplifies
-an input that it sampled itself. The core is drawn with its OTA, but no row
-is judged on the extracted core yet. Every row that is not met, or not
-built yet, stands in `signoff/pending`.
+Those rows are from later runs, with trim decks that settle through
+unmeasured cases: `signoff sim` of trim_place and of trim (its ten
+samples), and conv's trim search run by a scratch script with two
+transients on the netlists of the trim_place run. The settle figures are
+for settle's own steps, in which pair A amplifies an input that it sampled
+itself. The core is drawn with its OTA, but no row is judged on the
+extracted core yet. Every row that is not met, or not built yet, stands in
+`signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
 |-----|-------|--------------------|-------|-------|-------|
@@ -54,8 +59,9 @@ built yet, stands in `signoff/pending`.
 | mode_ratio (project), OTA tail fast over low power | 7 to 9 | 7.35 | 7.19 | slow | met |
 | power_fast | at most 1.2 mW | 0.924 | | typ | met |
 | power_lp | at most 0.2 mW | 0.154 (low power) | | typ | met |
-| gain_err_untrimmed, reported | | 0.383 % | 0.504 % | slow, fast | reported |
-| gain_err_trimmed, reported | | 0.057 % | 0.137 % | slow_cold, fast | reported |
+| gain_err_untrimmed, reported | | 0.384 % | 0.512 % | slow, fast | reported |
+| gain_err_trimmed, reported | | 0.057 % | 0.144 % | slow_cold, fast | reported |
+| trim_place (project), code 0 first in its core deck against the next | at most 0.02 % | 0.0002 % | 0.0043 % | fast, low power | met |
 | conv_sum (project) | at most 1 | 1 | 1 | every corner | met |
 | sine_sum (project) | at most 1 | 1 | 1 | typ | met |
 | overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
@@ -66,7 +72,7 @@ built yet, stands in `signoff/pending`.
 | ota_swing_gain (project), worse edge of the swing | at least 54 dB | 52.8 | 43.1 | slow, fast | open |
 | comp_threshold, comp_threshold_lo (project) | within 40 mV | 130 | beyond 150 | slow_cold | open |
 | comp_offset (project), 10 mismatch samples | within 40 mV | 14.0 worst sample | | typ | met |
-| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.198 %, 0.084 % worst of 10 | | typ | met |
+| gain_mismatch, pair_match (project), 10 mismatch samples | 0.2 %, 0.1 % | 0.082 %, 0.091 % worst of 10 | | typ | met |
 | dnl, missing_codes, dnl_mismatch, sndr, agree | model | not built | | | open |
 | logic, reset, route, slack | sequencer | not built | | | open |
 
@@ -164,6 +170,7 @@ of the sequencer.
 | sine        | command | trim search, then 16 back-to-back conversions of a 0.45 V sine at 7/16 of fs, as transients side by side |
 | overrange   | command | inputs of -0.6 V and +0.6 V at code 0 of the trim |
 | trim        | command | core transient at codes 0 and 15, interpolation, confirming transient of the chosen code and its neighbours, run only as ten fixed-seed mismatch samples, as conv prints the same figures at every corner |
+| trim_place  | command | one core transient with trim code 0 twice: the gains of both pairs as the first measured case and as the next |
 | loop        | deck    | differential and CM loop gain of the core in the unity hold and gain 2, each in ph1 and ph2, and the margin of the OTA's cascode boosters cut at their inputs |
 | settle      | deck    | gain-2, mid-rail and unity-hold steps of the core with real phases, error 40 ns after the switches close, the full-scale reversal between frames, and vbp's movement in each 40 ns window |
 | startup     | deck    | bias and OTA from a supply ramp and from a forced zero-current state, against a kicked copy of the same bias with its start-up disabled |
@@ -175,7 +182,8 @@ of the sequencer.
 | bootswitch_r | deck   | bootstrap switch resistance over the signal range, charge drawn at turn-off, device voltages, turn-on time |
 
 Each whole-macro transient starts from an operating point and leads with a
-warm-up frame whose code is dropped.
+warm-up frame whose code is dropped. Each core transient of the trim search
+leads with at least 1 us of unmeasured cases, which repeat its last cases.
 
 ## 5. Layout of the repository
 
