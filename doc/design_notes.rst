@@ -465,18 +465,18 @@ runs (``signoff sim signoff/hawca.toml BENCH``), none is extracted.
    pair B a gain that was not monotonic in the code. The first case of the
    second core deck read 1.985 to 1.988 and the two after it 1.945 to
    1.955, whichever codes they carried, while pair A's gain rose by 0.004 a
-   code throughout. The same
-   held with 0.3 us, 1 us and 3 us of settling before the first case
-   (trim bench, scratch runs with SETTLE_TIME changed). Those cycles left
-   the summing nodes off their level for the first case (4.3, found with
-   the OTA of 4.22); how much of this difference came from that was not
-   tested with the earlier OTA. Each case after the first follows a gain-2 residue
-   held by pair B, and at slow_cold the full-scale reversal has not
-   settled at 40 ns (67 mV, row reversal). The likely cause is that
-   settling, which leaves pair B's gain about 1.5 % apart with the history
-   of its plates; it has not been tested apart. If so, the 1.41 % left
-   after trim and conv's 4 codes there share it with the reversal, and
-   the trim units are not at fault. No change is made for it here.
+   code throughout. The same held with 0.3 us, 1 us and 3 us of settling
+   before the first case (trim bench, scratch runs with SETTLE_TIME
+   changed). Those cycles left the summing nodes off their level for the
+   first case (4.3, found with the OTA of 4.22); how much of this
+   difference came from that was not tested with the earlier OTA. Each
+   case after the first follows a gain-2 residue held by pair B, and at
+   slow_cold the full-scale reversal has not settled at 40 ns (67 mV, row
+   reversal). The likely cause is that settling, which leaves pair B's
+   gain about 1.5 % apart with the history of its plates; it has not been
+   tested apart. If so, the 1.41 % left after trim and conv's 4 codes
+   there share it with the reversal, and the trim units are not at fault.
+   No change is made for it here.
 
 4.18 Tolerances of the whole-macro deck
    The xtrtol 14 saving of the review was measured with the first circuit.

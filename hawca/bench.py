@@ -249,8 +249,7 @@ def main(argv=None):
     setting = macro.environment()
     setting["transients"] = max(1, min(args.transients, len(os.sched_getaffinity(0))))
     benches = {"conv": run_conv, "overrange": run_overrange, "sine": run_sine, "trim": run_trim, "place": run_place,
-               "power": run_power,
-               "mode": run_mode_change}
+               "power": run_power, "mode": run_mode_change}
     benches[args.bench](setting)
 
 

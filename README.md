@@ -39,13 +39,11 @@ and pair_match figures are from a clean-clone `.ci/run` of commit 4c2e2ee
 (the OTA of `doc/design_notes.rst` 4.22 with the drawn cell's wiring,
 placed in the drawn core), and equal those of the earlier clean-clone run
 of commit 8a680d1, which had neither the placement nor the cm_error row.
-Those rows are from later runs, with trim decks that settle through
-unmeasured cases: `signoff sim` of trim_place and of trim (its ten
-samples), and conv's trim search run by a scratch script with two
-transients on the netlists of the trim_place run. The settle figures are
-for settle's own steps, in which pair A amplifies an input that it sampled
-itself. The core is drawn with its OTA, but no row is judged on the
-extracted core yet. Every row that is not met, or not built yet, stands in
+Those rows are from a clean-clone `.ci/run` of commit 866e2fd, whose trim
+decks settle through unmeasured cases. The settle figures are for settle's
+own steps, in which pair A amplifies an input that it sampled itself. The
+core is drawn with its OTA, but no row is judged on the extracted core
+yet. Every row that is not met, or not built yet, stands in
 `signoff/pending`.
 
 | Row | Limit | Typical, fast mode | Worst | Where | State |
@@ -61,7 +59,7 @@ extracted core yet. Every row that is not met, or not built yet, stands in
 | power_lp | at most 0.2 mW | 0.154 (low power) | | typ | met |
 | gain_err_untrimmed, reported | | 0.384 % | 0.512 % | slow, fast | reported |
 | gain_err_trimmed, reported | | 0.057 % | 0.144 % | slow_cold, fast | reported |
-| trim_place (project), code 0 first in its core deck against the next | at most 0.02 % | 0.0002 % | 0.0043 % | fast, low power | met |
+| trim_place (project), code 0 first in its core deck against the next | at most 0.02 % | 0.0002 % | 0.0027 % | slow_cold, fast | met |
 | conv_sum (project) | at most 1 | 1 | 1 | every corner | met |
 | sine_sum (project) | at most 1 | 1 | 1 | typ | met |
 | overrange (project), -0.6 and +0.6 V | 0 codes | 0 | 0 | typ, both modes | met |
