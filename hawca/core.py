@@ -71,9 +71,10 @@ def deck(folder, vdd, fast, cases, header, netlist):
                            (at_fall(index) + 1e-10, vdd * roles[index][which])]
 
     # The operating point takes the first measured case's code and input, and
-    # each case its own a quarter cycle in, while A tracks. At a settling
-    # case's +30 mV the operating point failed for two of the ten mismatch
-    # samples at typ ("Timestep too small" on vrefp).
+    # each case its own a quarter cycle in, while A tracks. With the first
+    # settling case's code and +30 mV there instead, the operating point
+    # failed for two of the ten mismatch samples at typ ("Timestep too
+    # small" on vrefp).
     inputs, trims = [(0.0, first[1])], [[(0.0, vdd * ((first[0] >> bit) & 1))] for bit in range(4)]
     for index, (before, case) in enumerate(zip([first] + cases, cases)):
         change = (len(CASE_ROLES) * index + 0.25) * cycle
